@@ -1,0 +1,47 @@
+hyaquad detector bench
+
+.param period={1/7e6}
+.param edge={period/4}
+.param shift_deg=0
+
+* supply
+vsupply vdd 0 {vdd}
+
+* phases
+vphase0 source0 0 pulse(0 {vdd} 0 {edge} {edge} {edge} {period})
+vphase1 source1 0 pulse(0 {vdd} {edge + period*shift_deg/360} {edge} {edge} {edge} {period})
+vphase2 source2 0 pulse(0 {vdd} {2*edge} {edge} {edge} {edge} {period})
+vphase3 source3 0 pulse(0 {vdd} {3*edge} {edge} {edge} {edge} {period})
+rphase0 source0 ph0 1.7k
+rphase1 source1 ph1 1.7k
+rphase2 source2 ph2 1.7k
+rphase3 source3 ph3 1.7k
+
+* enable
+venable enable_source 0 pulse(0 {vdd} 0.4u 3n 3n 1 2)
+renable enable_source det_en 1k
+
+xdetector ph0 ph1 ph2 ph3 det_en det01 det12 det23 det30 vdd 0 hyaquad_detector
+
+* tester pads
+cpad01 det01 0 200f
+cpad12 det12 0 200f
+cpad23 det23 0 200f
+cpad30 det30 0 200f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) vphase0#branch
+tran 0.5n 6.4u
+let ph0_current = -i(vphase0)
+wrdata detector.dat v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) ph0_current
+alterparam shift_deg=10
+reset
+save v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) vphase0#branch
+tran 0.5n 6.4u
+let ph0_current = -i(vphase0)
+wrdata detector_shift.dat v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) ph0_current
+.endc
+.end

@@ -1,0 +1,27 @@
+* hyaquad class-AB bias lines
+.subckt hyaquad_bias en vbn vbp vdd vss
+
+* enable
+xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xenb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* reference
+xsw top enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 270 kOhm: 3 uA at tt, so 30 uA in each driver through the 1/10 replicas
+xref top vbn vss rhigh w=0.5u l=91.5u
+* 1/10 of the driver nmos
+xrepn vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* pmos line
+xrepp vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xmirror vbp vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* off state
+xoffn vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoffp vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* decoupling
+* 2 pF against the four gate resistors' ripple
+xdecn vbn vss cap_cmim w=36u l=36u
+xdecp vbp vdd cap_cmim w=36u l=36u
+.ends hyaquad_bias

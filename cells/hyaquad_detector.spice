@@ -1,0 +1,57 @@
+.subckt hyaquad_detector_slicer phase enable high low vdd vss
+* threshold inverter, gated on its source
+xup_sense sense phase vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice n for a mid-rail threshold
+xdown_sense sense phase foot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, the phase node sees it
+xfoot foot enable vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four times the input device, little drop
+xreset sense enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds only a gate when disabled
+* squaring
+xup_high high sense vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sharp edge into two gates
+xdown_high high sense vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sharp edge into two gates
+xup_low low high vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; same as high, matched edges
+xdown_low low high vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; same as high, matched edges
+.ends hyaquad_detector_slicer
+
+.subckt hyaquad_detector_xor first first_low second second_low out vdd vss
+* equality core
+xup_first_low upper_low first vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack of two, twice the nmos
+xup_second_low core second upper_low vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack of two, twice the nmos
+xup_first_high upper_high first_low vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack of two, twice the nmos
+xup_second_high core second_low upper_high vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; stack of two, twice the nmos
+xdown_first_high lower_high first vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives only the output stage
+xdown_second_low core second_low lower_high vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives only the output stage
+xdown_first_low lower_low first_low vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives only the output stage
+xdown_second_high core second lower_low vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives only the output stage
+* output stage
+xup_out out core vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; on-resistance equal to the nmos
+xdown_out out core vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; on-resistance 1 percent of the first resistor
+.ends hyaquad_detector_xor
+
+.subckt hyaquad_detector_filter in out vss
+xfirst_resistor in middle vss rppd w=0.5u l=58.8u b=0 ; 30 kOhm, 0.3 us with the first capacitor
+xfirst_capacitor middle vss cap_cmim w=81.6u l=81.6u ; 10 pF
+xsecond_resistor middle out vss rppd w=0.5u l=58.4u b=9 ; 300 kOhm, ten times the first
+xsecond_capacitor out vss cap_cmim w=23.04u l=23.04u ; 0.8 pF, a tenth of the first with a 0.2 pF pad
+.ends hyaquad_detector_filter
+
+.subckt hyaquad_detector ph0 ph1 ph2 ph3 det_en det01 det12 det23 det30 vdd vss
+* enable buffer
+xup_disable disable det_en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; minimum load on the pin
+xdown_disable disable det_en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; minimum load on the pin
+xup_enable enable disable vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; four feet and four resets in nanoseconds
+xdown_enable enable disable vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four feet and four resets in nanoseconds
+* slicers
+xslicer0 ph0 enable high0 low0 vdd vss hyaquad_detector_slicer
+xslicer1 ph1 enable high1 low1 vdd vss hyaquad_detector_slicer
+xslicer2 ph2 enable high2 low2 vdd vss hyaquad_detector_slicer
+xslicer3 ph3 enable high3 low3 vdd vss hyaquad_detector_slicer
+* gates
+xgate01 high0 low0 high1 low1 pulse01 vdd vss hyaquad_detector_xor
+xgate12 high1 low1 high2 low2 pulse12 vdd vss hyaquad_detector_xor
+xgate23 high2 low2 high3 low3 pulse23 vdd vss hyaquad_detector_xor
+xgate30 high3 low3 high0 low0 pulse30 vdd vss hyaquad_detector_xor
+* filters
+xfilter01 pulse01 det01 vss hyaquad_detector_filter
+xfilter12 pulse12 det12 vss hyaquad_detector_filter
+xfilter23 pulse23 det23 vss hyaquad_detector_filter
+xfilter30 pulse30 det30 vss hyaquad_detector_filter
+.ends hyaquad_detector

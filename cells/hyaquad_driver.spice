@@ -1,0 +1,43 @@
+* hyaquad stage driver
+.subckt hyaquad_driver in drv en hold vbn vbp vdd vss
+
+* output pair
+* 31 ohm on at full drive; 0.8 mS at the 30 uA rest current
+xmn drv gn vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
+* three times the nmos width for equal strength and a mid-rail threshold
+xmp drv gp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
+
+* nmos gate coupling
+* 1.9 pF against 0.2 pF at the gate passes 90% of the phase swing
+xccn in xn cap_cmim w=36u l=36u
+* 40 kOhm with 0.2 pF at the gate: pole near 20 MHz, which keeps the
+* large-signal ring within 5% of the LC resonance
+xrpn xn gn vss rhigh w=0.5u l=13.5u
+* adds to about 40 fF of nmos gate
+xcgn gn vss cap_cmim w=10.3u l=10.3u
+* 250 kOhm to the bias line: high-pass corner near 300 kHz
+xrbn vbn gn vss rhigh w=0.5u l=84.6u
+
+* pmos gate coupling
+xccp in xp cap_cmim w=36u l=36u
+xrpp xp gp vss rhigh w=0.5u l=13.5u
+* adds to about 120 fF of pmos gate
+xcgp gp vdd cap_cmim w=7.3u l=7.3u
+xrbp vbp gp vss rhigh w=0.5u l=84.6u
+
+* gate control
+* hold is high only after en falls, for the shut-down
+xholdb_n holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xholdb_p holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* off = nor(en, hold)
+xoff_p1 off_x en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_p2 off hold off_x vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xoff_n1 off en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoff_n2 off hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* gate pull-off and hold switches
+* sinks the 70 uA that ccn couples from a full-speed ramp
+xpulln gn off vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xholdn gn holdb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpullp gp en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends hyaquad_driver

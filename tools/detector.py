@@ -1,0 +1,150 @@
+import math
+
+import numpy as np
+
+CHANNELS = ("det01", "det12", "det23", "det30")
+COLUMNS = ("time", "v(det_en)", "v(ph0)", "ph0_current") + tuple(f"v({name})" for name in CHANNELS)
+SHIFT_DEG = 10.0
+BAND_DEG = 0.1
+FINAL_PERIODS = 7
+
+
+class DetectorError(Exception):
+    pass
+
+
+def read_table(path, columns=COLUMNS):
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise DetectorError(f"cannot read {path}: {error.strerror}") from None
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise DetectorError(f"{path}: missing column {', '.join(missing)}")
+    if len(rows) < 2:
+        raise DetectorError(f"{path}: no data rows")
+    if any(len(row) != len(header) for row in rows):
+        raise DetectorError(f"{path}: a row has the wrong number of fields")
+    try:
+        data = np.array(rows, dtype=float)
+    except ValueError:
+        raise DetectorError(f"{path}: a field is not a number") from None
+    if not np.all(np.isfinite(data)):
+        raise DetectorError(f"{path}: a field is not finite")
+    table = {name: data[:, header.index(name)] for name in columns}
+    if np.any(np.diff(table["time"]) < 0):
+        raise DetectorError(f"{path}: time goes backwards")
+    return table
+
+
+def crossings(time, signal, level, rising):
+    above = signal > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def midlevel(signal):
+    return 0.5 * (signal.min() + signal.max())
+
+
+def period_of(time, phase):
+    edges = crossings(time, phase, midlevel(phase), rising=True)
+    if len(edges) < 3:
+        raise DetectorError("phase 0 has fewer than three rising edges")
+    return float(np.median(np.diff(edges)))
+
+
+def enable_time(time, enable):
+    if enable[0] > midlevel(enable) or np.ptp(enable) <= 0:
+        raise DetectorError("det_en does not start low and rise")
+    return float(crossings(time, enable, midlevel(enable), rising=True)[0])
+
+
+def integral(time, signal):
+    steps = 0.5 * (signal[1:] + signal[:-1]) * np.diff(time)
+    return np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def window_mean(time, signal, start, stop):
+    accumulated = integral(time, signal)
+    if np.min(start) < time[0] or np.max(stop) > time[-1]:
+        raise DetectorError("averaging window outside the run")
+    return (np.interp(stop, time, accumulated) - np.interp(start, time, accumulated)) / (stop - start)
+
+
+def final_readings(table, period, periods=FINAL_PERIODS):
+    time = table["time"]
+    stop = time[-1]
+    start = stop - periods * period
+    return {name: float(window_mean(time, table[f"v({name})"], start, stop)) for name in CHANNELS}
+
+
+def offsets(readings):
+    total = sum(readings[name] for name in CHANNELS)
+    if total <= 0:
+        raise DetectorError("the four readings do not add to a positive sum")
+    return {name: 360.0 * readings[name] / total - 90.0 for name in CHANNELS}
+
+
+def settle_time(table, period, final, band=BAND_DEG):
+    time = table["time"]
+    start = enable_time(time, table["v(det_en)"])
+    total = sum(final[name] for name in CHANNELS)
+    centre = time[(time >= time[0] + period / 2) & (time <= time[-1] - period / 2)]
+    last = start
+    for name in CHANNELS:
+        moving = window_mean(time, table[f"v({name})"], centre - period / 2, centre + period / 2)
+        error = 360.0 * (moving - final[name]) / total
+        outside = centre[(np.abs(error) > band) & (centre >= start)]
+        if len(outside):
+            last = max(last, float(outside[-1]))
+    if last > time[-1] - FINAL_PERIODS * period:
+        raise DetectorError("the readings have not settled before the final window")
+    return last - start
+
+
+def capacitance(time, phase, current, after, before):
+    level = midlevel(phase)
+    swing = np.ptp(phase)
+    quarter = period_of(time, phase) / 4
+    rises = crossings(time, phase, level, rising=True)
+    falls = crossings(time, phase, level, rising=False)
+    rises = rises[(rises - quarter >= after) & (rises + 3 * quarter <= before)]
+    if len(rises) == 0 or swing <= 0:
+        raise DetectorError("no whole phase 0 period in the window")
+    rise = rises[-1]
+    fall = falls[falls > rise][0]
+    charge_rise = window_mean(time, current, rise - quarter, rise + quarter) * 2 * quarter
+    charge_fall = window_mean(time, current, fall - quarter, fall + quarter) * 2 * quarter
+    return float((charge_rise - charge_fall) / (2 * swing))
+
+
+def load_change(table):
+    time = table["time"]
+    period = period_of(time, table["v(ph0)"])
+    start = enable_time(time, table["v(det_en)"])
+    arguments = (time, table["v(ph0)"], table["ph0_current"])
+    off = capacitance(*arguments, after=time[0] + period / 2, before=start)
+    on = capacitance(*arguments, after=time[-1] - FINAL_PERIODS * period, before=time[-1])
+    return abs(on - off)
+
+
+def figures(table, shifted=None):
+    period = period_of(table["time"], table["v(ph0)"])
+    final = final_readings(table, period)
+    result = {f"offset{name[3:]}_deg": value for name, value in offsets(final).items()}
+    result["settle_us"] = settle_time(table, period, final) * 1e6
+    if shifted is not None:
+        moved = final_readings(shifted, period_of(shifted["time"], shifted["v(ph0)"]))
+        result["gain_mv_per_deg"] = 1e3 * (moved["det01"] - final["det01"]) / SHIFT_DEG
+    result["load_change_ff"] = load_change(table) * 1e15
+    for name, value in result.items():
+        if not math.isfinite(value):
+            raise DetectorError(f"{name} is not finite")
+    return result

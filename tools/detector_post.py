@@ -1,0 +1,24 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from tools.detector import DetectorError, figures, read_table
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        table = read_table(os.path.join(folder, "detector.dat"))
+        shifted = read_table(os.path.join(folder, "detector_shift.dat"))
+        values = figures(table, shifted)
+    except DetectorError as error:
+        print(f"detector_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
