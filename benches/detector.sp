@@ -37,6 +37,7 @@ save v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) vphase0#branch
 tran 0.5n 6.4u
 let ph0_current = -i(vphase0)
 wrdata detector.dat v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) ph0_current
+* phase 1 ten degrees later for the gain
 alterparam shift_deg=10
 reset
 save v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) vphase0#branch

@@ -1,8 +1,8 @@
 .subckt hyaquad_detector_slicer phase enable high low vdd vss
-* threshold inverter, gated on its source
-xup_sense sense phase vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; twice n for a mid-rail threshold
-xdown_sense sense phase foot vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; small, the phase node sees it
-xfoot foot enable vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; four times the input device, little drop
+* source-gated threshold inverter
+xup_sense sense phase vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; twice n for a mid-rail threshold
+xdown_sense sense phase foot vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; fast edge on a slow ramp, 6 fF on the phase
+xfoot foot enable vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; four times the input device, little drop
 xreset sense enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; holds only a gate when disabled
 * squaring
 xup_high high sense vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sharp edge into two gates

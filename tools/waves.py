@@ -12,7 +12,7 @@ class MeasureError(ValueError):
     pass
 
 
-def load(path, names):
+def load(path, names, scale="time"):
     path = Path(path)
     try:
         text = path.read_text()
@@ -25,7 +25,7 @@ def load(path, names):
         raise WaveError(f"{path}: empty file")
     header = [name.lower() for name in lines[0][1].split()]
     rows = lines[1:]
-    wanted = ["time"] + [name for name in names if name.lower() != "time"]
+    wanted = [scale] + [name for name in names if name.lower() != scale]
     missing = [name for name in wanted if name.lower() not in header]
     if missing:
         raise WaveError(f"{path}: no column {', '.join(missing)} (header: {' '.join(header)})")
@@ -47,10 +47,10 @@ def load(path, names):
         if bad.size:
             raise WaveError(f"{path}: line {rows[bad[0]][0]}: {name} is {column[bad[0]]}")
         data[name] = column
-    step = np.diff(data["time"])
+    step = np.diff(data[scale])
     if np.any(step <= 0):
         row = int(np.flatnonzero(step <= 0)[0]) + 1
-        raise WaveError(f"{path}: line {rows[row][0]}: time does not increase")
+        raise WaveError(f"{path}: line {rows[row][0]}: {scale} does not increase")
     return data
 
 

@@ -1,0 +1,171 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.detector import (  # noqa: E402
+    CHANNELS, COLUMNS, DetectorError, figures, read_table,
+)
+
+FREQUENCY = 7e6
+PERIOD = 1 / FREQUENCY
+VDD = 1.2
+ENABLE = 0.4e-6
+STOP = 6.4e-6
+
+
+def grid(seed=1):
+    rng = np.random.default_rng(seed)
+    steps = 0.5e-9 * rng.uniform(0.3, 1.7, int(1.5 * STOP / 0.5e-9))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return np.append(time[time < STOP], STOP)
+
+
+def trapezoid(time, delay=0.0):
+    phase = np.mod((time - delay) / PERIOD, 1.0)
+    return VDD * np.interp(phase, [0, 0.25, 0.5, 0.75, 1.0], [0, 1, 1, 0, 0])
+
+
+def synthetic(spacings=(90, 90, 90, 90), tau=0.3e-6, load_off=10e-15, load_on=13e-15, seed=1):
+    time = grid(seed)
+    phase = trapezoid(time)
+    enable = VDD * np.clip((time - ENABLE) / 3e-9 + 0.5, 0, 1)
+    started = np.clip(time - ENABLE, 0, None)
+    ripple = 5e-3 * np.sin(4 * np.pi * FREQUENCY * time)
+    table = {"time": time, "v(det_en)": enable, "v(ph0)": phase}
+    for name, spacing in zip(CHANNELS, spacings):
+        final = VDD * spacing / 180
+        table[f"v({name})"] = final * (1 - np.exp(-started / tau)) + ripple * (time > ENABLE)
+    load = np.where(time < ENABLE, load_off, load_on)
+    table["ph0_current"] = load * np.gradient(phase, time)
+    return table
+
+
+def write(path, table, columns=COLUMNS):
+    data = np.column_stack([table[name] for name in columns])
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+    return path
+
+
+def test_no_offset_at_ninety_degrees():
+    result = figures(synthetic())
+    for name in CHANNELS:
+        assert result[f"offset{name[3:]}_deg"] == pytest.approx(0, abs=1e-3)
+
+
+def test_offsets_keep_channel_and_sign():
+    result = figures(synthetic(spacings=(90, 91, 90, 89)))
+    assert result["offset01_deg"] == pytest.approx(0, abs=1e-3)
+    assert result["offset12_deg"] == pytest.approx(1, abs=1e-3)
+    assert result["offset23_deg"] == pytest.approx(0, abs=1e-3)
+    assert result["offset30_deg"] == pytest.approx(-1, abs=1e-3)
+
+
+def test_offsets_cancel_supply_and_gain():
+    table = synthetic(spacings=(91, 89, 90, 90))
+    for name in CHANNELS:
+        table[f"v({name})"] = 0.8 * table[f"v({name})"]
+    result = figures(table)
+    assert result["offset01_deg"] == pytest.approx(1, abs=1e-3)
+    assert result["offset12_deg"] == pytest.approx(-1, abs=1e-3)
+
+
+@pytest.mark.parametrize("tau", [0.2e-6, 0.5e-6])
+def test_settle_of_one_exponential(tau):
+    result = figures(synthetic(spacings=(90, 91, 90, 89), tau=tau))
+    expected = tau * math.log(91 / 0.1)
+    assert result["settle_us"] == pytest.approx(expected * 1e6, rel=0.02)
+
+
+def test_gain_from_shifted_run():
+    result = figures(synthetic(), synthetic(spacings=(100, 80, 90, 90), seed=2))
+    assert result["gain_mv_per_deg"] == pytest.approx(1e3 * VDD / 180, rel=1e-3)
+
+
+def test_gain_sign_follows_spacing():
+    result = figures(synthetic(), synthetic(spacings=(80, 100, 90, 90), seed=2))
+    assert result["gain_mv_per_deg"] == pytest.approx(-1e3 * VDD / 180, rel=1e-3)
+
+
+def test_load_change():
+    assert figures(synthetic())["load_change_ff"] == pytest.approx(3.0, abs=0.1)
+    assert figures(synthetic(load_on=6e-15))["load_change_ff"] == pytest.approx(4.0, abs=0.1)
+
+
+def test_unsettled_run_fails():
+    with pytest.raises(DetectorError, match="settled"):
+        figures(synthetic(tau=1.5e-6))
+
+
+def test_enable_that_never_rises_fails():
+    table = synthetic()
+    table["v(det_en)"] = np.zeros_like(table["time"])
+    with pytest.raises(DetectorError, match="det_en"):
+        figures(table)
+
+
+def test_table_round_trip(tmp_path):
+    table = synthetic(spacings=(90, 91, 90, 89))
+    result = figures(read_table(write(tmp_path / "detector.dat", table)))
+    assert result["offset12_deg"] == pytest.approx(1, abs=1e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(DetectorError, match="cannot read"):
+        read_table(tmp_path / "detector.dat")
+
+
+def test_missing_column_fails(tmp_path):
+    path = write(tmp_path / "detector.dat", synthetic(), [name for name in COLUMNS if name != "v(det23)"])
+    with pytest.raises(DetectorError, match="v\\(det23\\)"):
+        read_table(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "missing column"),
+    (" ".join(COLUMNS) + "\n", "no data rows"),
+    (" ".join(COLUMNS) + "\n" + "1 " * len(COLUMNS) + "\n" + "2 " * (len(COLUMNS) - 1) + "\n", "wrong number"),
+    (" ".join(COLUMNS) + "\n" + "1 " * len(COLUMNS) + "\n" + "2 x" + " 2" * (len(COLUMNS) - 2) + "\n", "not a number"),
+    (" ".join(COLUMNS) + "\n" + "1 " * len(COLUMNS) + "\n" + "2 nan" + " 2" * (len(COLUMNS) - 2) + "\n", "not finite"),
+    (" ".join(COLUMNS) + "\n" + "2 " * len(COLUMNS) + "\n" + "1 " * len(COLUMNS) + "\n", "backwards"),
+])
+def test_garbled_file_fails(tmp_path, text, message):
+    path = tmp_path / "detector.dat"
+    path.write_text(text)
+    with pytest.raises(DetectorError, match=message):
+        read_table(path)
+
+
+def run_post(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(ROOT / "tools" / "detector_post.py")],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
+
+
+def test_post_prints_figures(tmp_path):
+    write(tmp_path / "detector.dat", synthetic(spacings=(91, 89, 90, 90)))
+    write(tmp_path / "detector_shift.dat", synthetic(spacings=(101, 79, 90, 90), seed=2))
+    completed = run_post(tmp_path)
+    assert completed.returncode == 0, completed.stderr
+    values = dict(line.split(" = ") for line in completed.stdout.splitlines())
+    assert float(values["offset01_deg"]) == pytest.approx(1, abs=1e-3)
+    assert float(values["gain_mv_per_deg"]) == pytest.approx(1e3 * VDD / 180, rel=1e-3)
+    assert set(values) == {"offset01_deg", "offset12_deg", "offset23_deg", "offset30_deg",
+                           "settle_us", "gain_mv_per_deg", "load_change_ff"}
+
+
+def test_post_without_shifted_run_fails(tmp_path):
+    write(tmp_path / "detector.dat", synthetic())
+    completed = run_post(tmp_path)
+    assert completed.returncode != 0
+    assert "detector_shift.dat" in completed.stderr

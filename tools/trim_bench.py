@@ -1,0 +1,235 @@
+"""Trim bench: characterise at code 1000, solve the codes, verify and hold"""
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tools import phases, power, trim, waves
+
+ROOT = Path(__file__).resolve().parents[1]
+STEPS = ROOT / "benches" / "trim_steps.json"
+INDUCTOR = 33e-6
+TOLERANCE = 0.03
+F_TARGET = 7e6
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.2
+STOP_US = 14.0
+EN_US = 1.0
+CYCLES = 20
+MIDDLE = (8, 8, 8, 8)
+PHASES = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)"]
+DETECTORS = ["v(det01)", "v(det12)", "v(det23)", "v(det30)"]
+LIMITS = {"spacing_deg": 2.0, "f_low": 6.86e6, "f_high": 7.14e6}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def conditions(header, temp=None, vdd=None):
+    """The header with its temperature and supply replaced."""
+    text = header
+    for key, value, pattern in (
+        ("temp", temp, r"^\.temp[ \t]+\S+[ \t]*$"),
+        ("vdd", vdd, r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$"),
+    ):
+        found = re.findall(pattern, text, flags=re.M)
+        if len(found) != 1:
+            raise BenchError(f"header has {len(found)} {key} lines, expected one")
+        if value is None:
+            continue
+        line = f".temp {value:g}" if key == "temp" else f".param vdd={value:g}"
+        text = re.sub(pattern, line, text, flags=re.M)
+    return text
+
+
+def inductors(seed):
+    """Board inductors: nominal, or drawn within 3% from the sample's seed."""
+    if seed in (None, ""):
+        return [INDUCTOR] * 4
+    draw = np.random.default_rng(int(seed)).uniform(-TOLERANCE, TOLERANCE, 4)
+    return list(INDUCTOR * (1 + draw))
+
+
+def bits(codes):
+    names = []
+    for code in codes:
+        for bit in range(4):
+            names.append("hi" if (int(code) >> bit) & 1 else "lo")
+    return " ".join(names)
+
+
+def deck(header_path, netlist_path, codes, detector_on, values, data_path):
+    lines = [
+        "hyaquad trim run",
+        f".include {header_path}",
+        f".include {netlist_path}",
+        f".include {ROOT / 'cells' / 'hyaquad_core.spice'}",
+        f".include {ROOT / 'cells' / 'hyaquad_wires.spice'}",
+        f".include {ROOT / 'cells' / 'hyaquad.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.spice'}",
+        "vdd vdd 0 {vdd}",
+        "vmid mid 0 {vdd/2}",
+        f"ven en_s 0 pwl(0 0 {EN_US}u 0 {EN_US + 0.005}u {{vdd}})",
+        "ren en_s en 1k",
+        f"vdet det_s 0 {'{vdd}' if detector_on else '0'}",
+        "rdet det_s det_en 1k",
+        "vhi hi_s 0 {vdd}",
+        "rhi hi_s hi 1k",
+        "rlo lo 0 1k",
+        f"xdut en det_en {bits(codes)}",
+        "+ drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3 det01 det12 det23 det30 vdd 0 hyaquad",
+    ]
+    for k, value in enumerate(values):
+        lines.append(f"xboard{k} drv{k} ph{k} mid hyaquad_board lind={value:.6e}")
+    saved = PHASES + ["v(en)", "i(vdd)", "i(vmid)"] + (DETECTORS if detector_on else [])
+    lines += [
+        ".save " + " ".join(saved),
+        f".tran 2n {STOP_US}u",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {data_path} " + " ".join(saved),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, columns):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    report = log.read_text()
+    if status.returncode != 0 or re.search(r"^\s*Error", report, flags=re.M | re.I):
+        raise BenchError(f"ngspice failed in {name}; see {log}")
+    return waves.load(folder / f"{name}.dat", columns)
+
+
+def readings(data, vdd):
+    """Detector outputs averaged over the last whole cycles."""
+    t = data["time"]
+    edges = phases.last_edges(t, data[PHASES[0]], vdd, CYCLES)
+    return np.array([waves.window_mean(t, data[name], edges[0], edges[-1]) for name in DETECTORS])
+
+
+def spacings_from_detector(d):
+    if np.any(d <= 0):
+        raise BenchError(f"detector readings must be positive: {d}")
+    return 360 * d / d.sum()
+
+
+def ring_figures(data, vdd):
+    t = data["time"]
+    ph = [data[name] for name in PHASES]
+    if not phases.correct_order(t, ph, vdd, CYCLES):
+        raise BenchError("ring not in the order ph0, ph1, ph2, ph3")
+    spacing = phases.spacings(t, ph, vdd, CYCLES)
+    high, low = phases.swing(t, ph, vdd, CYCLES)
+    energy = power.efficiency(t, ph, data["i(vdd)"], data["i(vmid)"], vdd, None, 5000.0, CYCLES)
+    return {
+        "freq_mhz": phases.frequency(t, ph[0], vdd, CYCLES) / 1e6,
+        "spacing_err_deg": phases.spacing_error(spacing),
+        "eff_pct": energy["eff_pct"],
+        "power_uw": energy["power_uw"],
+        "swing_high_pct": high,
+        "swing_low_pct": low,
+        "startup_us": phases.startup_us(t, ph, data["v(en)"], vdd),
+    }
+
+
+def sensitivity():
+    try:
+        table = json.loads(STEPS.read_text())
+        steps = [table["s01_deg"], table["s12_deg"], table["s23_deg"], table["freq_hz"]]
+    except (OSError, ValueError, KeyError) as error:
+        raise BenchError(f"{STEPS}: {error}") from None
+    return trim.matrix_from_sweep(steps)
+
+
+def run(environment):
+    folder = Path(environment["SIGNOFF_DIR"])
+    header_text = Path(environment["SIGNOFF_HEADER"]).read_text()
+    netlist = Path(environment["SIGNOFF_NETLIST"])
+    corner_vdd = float(environment["SIGNOFF_VDD"])
+    corner_temp = float(environment["SIGNOFF_TEMP"])
+    values = inductors(environment.get("SIGNOFF_SEED"))
+    matrix = sensitivity()
+
+    trimmed_header = folder / "header_trim.spice"
+    trimmed_header.write_text(conditions(header_text, TRIM_TEMP, TRIM_VDD))
+    corner_header = folder / "header_corner.spice"
+    corner_header.write_text(conditions(header_text))
+
+    # characterisation at code 1000, detector on
+    columns = PHASES + ["v(en)", "i(vdd)", "i(vmid)"]
+    text = deck(trimmed_header, netlist, MIDDLE, True, values, "characterise.dat")
+    data = simulate(folder, "characterise", text, columns + DETECTORS)
+    t = data["time"]
+    ph = [data[name] for name in PHASES]
+    if not phases.correct_order(t, ph, TRIM_VDD, CYCLES):
+        raise BenchError("characterisation run is not in the order ph0, ph1, ph2, ph3")
+    before = phases.spacings(t, ph, TRIM_VDD, CYCLES)
+    detected = spacings_from_detector(readings(data, TRIM_VDD))
+    freq = phases.frequency(t, ph[0], TRIM_VDD, CYCLES)
+    measured = [detected[0], detected[1], detected[2], freq]
+    answer = trim.solve(matrix, measured, F_TARGET, MIDDLE)
+
+    # verify at 27 C and 1.2 V
+    text = deck(trimmed_header, netlist, answer.codes, False, values, "verify.dat")
+    verify = ring_figures(simulate(folder, "verify", text, columns), TRIM_VDD)
+    missed = answer.missed
+    if verify["spacing_err_deg"] > LIMITS["spacing_deg"]:
+        missed = 1
+    if not LIMITS["f_low"] <= verify["freq_mhz"] * 1e6 <= LIMITS["f_high"]:
+        missed = 1
+
+    # held at the corner's supply and temperature
+    if corner_temp == TRIM_TEMP and corner_vdd == TRIM_VDD:
+        held = verify
+    else:
+        text = deck(corner_header, netlist, answer.codes, False, values, "held.dat")
+        held = ring_figures(simulate(folder, "held", text, columns), corner_vdd)
+
+    notes = [
+        "inductors_uh: " + " ".join(f"{value * 1e6:.3f}" for value in values),
+        "codes: " + " ".join(f"{code:04b}" for code in answer.codes),
+        "solved: " + " ".join(str(code) for code in answer.unclipped),
+        "detector_spacings_deg: " + " ".join(f"{value:.3f}" for value in detected),
+    ]
+    if answer.reason:
+        notes.append("outside the bank: " + answer.reason)
+    figures = dict(held)
+    figures["spread_deg"] = phases.spacing_error(before)
+    figures["verify_freq_mhz"] = verify["freq_mhz"]
+    figures["verify_spacing_err_deg"] = verify["spacing_err_deg"]
+    figures["missed"] = missed
+    return notes, figures
+
+
+def main():
+    try:
+        notes, figures = run(os.environ)
+    except (BenchError, ValueError, KeyError, OSError) as error:
+        print(f"trim_bench: {error}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(note)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
