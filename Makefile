@@ -3,7 +3,7 @@ SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RING := build/signoff/hyaquad.sim.ring/spec/ring/tt
 
-.PHONY: all sim sweep test pytest signoff clean
+.PHONY: all sim sweep losses test pytest signoff clean
 
 all: test
 
@@ -15,6 +15,10 @@ sim:
 # per-LSB steps for the trim (writes benches/trim_steps.json)
 sweep:
 	python3 tools/bank_sweep.py
+
+# loss split at tt and fast_hot (writes doc/losses.txt)
+losses:
+	python3 tools/loss_split.py tt fast_hot
 
 test: pytest signoff
 

@@ -21,7 +21,8 @@ xoffn vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xoffp vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * decoupling
-* 2 pF against the four gate resistors' ripple
-xdecn vbn vss cap_cmim w=36u l=36u
-xdecp vbp vdd cap_cmim w=36u l=36u
+* 0.5 pF: settles with the reference in 0.15 us and still holds the ripple
+* of the gate resistors, whose quadrature currents cancel
+xdecn vbn vss cap_cmim w=18.3u l=18.3u
+xdecp vbp vdd cap_cmim w=18.3u l=18.3u
 .ends hyaquad_bias

@@ -29,18 +29,20 @@ xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=
 xenb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * preset delay
+* the preset waits for the shut-down delay line, about 1 us, so that it
+* kicks a biased ring; a kick before the gates settle dies out
 * 52 kOhm and 1 pF: a 36 ns pulse, a quarter period at 7 MHz
-xrpre enb pre_rc vss rhigh w=0.5u l=17.6u
+xrpre hold_x pre_rc vss rhigh w=0.5u l=17.6u
 xcpre pre_rc vss cap_cmim w=25.8u l=25.8u
 xpre1_n pre_d1 pre_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpre1_p pre_d1 pre_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpre2_n pre_d2 pre_d1 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpre2_p pre_d2 pre_d1 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* preset pulse = en and not delayed en
-xpb_p1 pulseb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* preset pulse = delayed en and not twice-delayed en
+xpb_p1 pulseb hold_d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpb_p2 pulseb pre_d2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xpb_n1 pulseb en pb_x vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpb_n1 pulseb hold_d pb_x vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpb_n2 pb_x pre_d2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpulse_n pulse pulseb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpulse_p pulse pulseb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -51,8 +53,8 @@ xkick0 drv0 pulse vss vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.
 xkick2 drv2 pulseb vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6 as=7.2p ad=5.7p ps=42.9u pd=32.3u
 
 * shut-down delay
-* 500 kOhm and 2 pF: the nmos stay on for about 0.7 us after en falls
-xrhold enb hold_rc vss rhigh w=0.5u l=169u
+* 700 kOhm and 2 pF: the nmos stay on for about 1 us after en falls
+xrhold enb hold_rc vss rhigh w=0.5u l=237u
 xchold hold_rc vss cap_cmim w=36.5u l=36.5u
 xhd_n hold_d hold_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhd_p hold_d hold_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

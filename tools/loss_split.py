@@ -1,0 +1,141 @@
+"""Loss split of the ring at a corner, from one transient with split supplies"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tools import phases, trim_bench, waves
+
+ROOT = Path(__file__).resolve().parents[1]
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+CORNERS = {
+    "tt": ("tt", "typ", "typ", 27, 1.2),
+    "fast_hot": ("ff", "bcs", "bcs", 85, 1.32),
+    "slow_cold": ("ss", "wcs", "wcs", -20, 1.08),
+}
+# supply of each block class in the split core
+SUPPLIES = {"hyaquad_driver": "vdd_driver", "hyaquad_clamp": "vdd_clamp", "hyaquad_bias": "vdd_bias"}
+CODES = (10, 10, 9, 10)
+
+
+def split_core(text):
+    """hyaquad_core with the drivers, clamps and bias on supplies of their own."""
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("+") and words[-2:] == ["vdd", "vss"] and "trim3_3" in words:
+            line += " " + " ".join(SUPPLIES.values())
+        elif words and words[-1] in SUPPLIES:
+            if words[-3] != "vdd":
+                raise ValueError(f"unexpected supply pin in: {line}")
+            words[-3] = SUPPLIES[words[-1]]
+            line = " ".join(words)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def deck(folder, corner):
+    process, res, cap, temp, vdd = CORNERS[corner]
+    cells = "".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in
+                    ["hyaquad_driver", "hyaquad_bias", "hyaquad_clamp", "hyaquad_bank", "hyaquad_detector"])
+    core = split_core((ROOT / "cells" / "hyaquad_core.spice").read_text())
+    (folder / "cells.spice").write_text(cells + core)
+    lines = [
+        f"hyaquad loss split at {corner}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{res}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
+        ".option reltol=1e-4 method=gear",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".include {folder / 'cells.spice'}",
+        f".include {ROOT / 'cells' / 'hyaquad_wires.spice'}",
+        f".include {ROOT / 'benches' / 'fixture.spice'}",
+        "vdd vdd 0 {vdd}",
+    ]
+    lines += [f"v{name} {name} 0 {{vdd}}" for name in SUPPLIES.values()]
+    lines += [
+        "vmid mid 0 {vdd/2}",
+        f"ven en_s 0 pwl(0 0 {trim_bench.EN_US}u 0 {trim_bench.EN_US + 0.005}u {{vdd}})",
+        "ren en_s en 1k",
+        "vhi hi_s 0 {vdd}",
+        "rhi hi_s hi 1k",
+        "rlo lo 0 1k",
+        "xcore en drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3",
+        "+ " + trim_bench.bits(CODES) + " vdd 0 " + " ".join(SUPPLIES.values()) + " hyaquad_core",
+        "xdetector ph0 ph1 ph2 ph3 lo det01 det12 det23 det30 vdd 0 hyaquad_detector",
+        "xwires drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3 0 hyaquad_wires",
+    ]
+    lines += [f"xboard{k} drv{k} ph{k} mid hyaquad_board" for k in range(4)]
+    currents = ["i(vdd)", "i(vmid)"] + [f"i(v{name})" for name in SUPPLIES.values()]
+    inductors = [f"i(l.xboard{k}.lind)" for k in range(4)]
+    voltages = [f"v(ph{k})" for k in range(4)] + [f"v(drv{k})" for k in range(4)]
+    saved = voltages + currents + inductors
+    lines += [
+        ".save " + " ".join(saved),
+        f".tran 2n {trim_bench.STOP_US}u",
+        ".control", "set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+        "wrdata losses.dat " + " ".join(saved), ".endc", ".end",
+    ]
+    return "\n".join(lines) + "\n", saved, vdd
+
+
+def split(data, vdd, r_series):
+    t = data["time"]
+    edges = phases.last_edges(t, data["v(ph0)"], vdd, trim_bench.CYCLES)
+
+    def mean(y):
+        return waves.window_mean(t, y, edges[0], edges[-1])
+
+    load = sum(mean((data[f"v(ph{k})"] - vdd / 2) ** 2) / 5000 for k in range(4))
+    inductor = sum(mean(data[f"i(l.xboard{k}.lind)"] ** 2) * r_series for k in range(4))
+    into_tank = sum(mean(data[f"v(drv{k})"] * data[f"i(l.xboard{k}.lind)"]) for k in range(4))
+    supply = {name: -vdd * mean(data[f"i(v{name})"]) for name in SUPPLIES.values()}
+    supply["vdd"] = -vdd * mean(data["i(vdd)"])
+    mid = -vdd / 2 * mean(data["i(vmid)"])
+    total = sum(supply.values()) + max(mid, 0.0)
+    rows = {
+        "load": load,
+        "inductor series resistance": inductor,
+        "drivers: channel, crossover and drain switching": supply["vdd_driver"] - into_tank,
+        "bias reference": supply["vdd_bias"],
+        "detector (off), banks and timing": supply["vdd"],
+    }
+    rows["clamps and junctions at the phases"] = total - sum(rows.values())
+    rows["clamp supply (negative: returned)"] = supply["vdd_clamp"]
+    rows["total from the supplies"] = total
+    rows["efficiency %"] = 100 * load / total
+    return rows, phases.frequency(t, data["v(ph0)"], vdd, trim_bench.CYCLES)
+
+
+def main(argv):
+    corners = argv or ["tt", "fast_hot"]
+    lines = ["Generated by tools/loss_split.py (make losses): ring transient on the schematic,",
+             f"codes {' '.join(f'{c:04b}' for c in CODES)}, 33 uH, detector off, last {trim_bench.CYCLES} whole cycles.", ""]
+    for corner in corners:
+        folder = ROOT / "build" / "losses" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))
+        (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {p}\n" for p in osdi))
+        os.environ["SPICE_USERINIT_DIR"] = str(folder)
+        text, saved, vdd = deck(folder, corner)
+        data = trim_bench.simulate(folder, "losses", text, saved)
+        rows, freq = split(data, vdd, 6.2832 * 7e6 * trim_bench.INDUCTOR / 30)
+        lines.append(f"{corner} ({freq / 1e6:.3f} MHz)")
+        for name, value in rows.items():
+            unit = "" if name.endswith("%") else " uW"
+            lines.append(f"  {name:50s} {value if unit == '' else value * 1e6:8.1f}{unit}")
+        lines.append("")
+    text = "\n".join(lines)
+    (ROOT / "doc" / "losses.txt").write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
