@@ -26,11 +26,11 @@ cw_ph0 ph0 0 120f
 
 * clamp 0 with its opposite phase at AC ground: its help to the rotating
 * mode is left out of the gain
-xclamp0 ph0 mid vbn vbp vdd 0 hyaquad_clamp
+xclamp0 ph0 mid vdd 0 hyaquad_clamp
 
 * replicas: stage 3's gates and clamp 2's coupling, which ph0 drives
 xstage3 ph0 mid en 0 vbn vbp vdd 0 hyaquad_driver
-xclamp2 mid ph0 vbn vbp vdd 0 hyaquad_clamp
+xclamp2 mid ph0 vdd 0 hyaquad_clamp
 
 xboard0 drv0 ph0 mid hyaquad_board
 

@@ -8,11 +8,13 @@ hyaquad ring shut down by en falling in steady state
 vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 
-* pins through a source resistance
+* pins through a source resistance, with their pads
 ven en_s 0 pwl(0 0 1u 0 1.005u {vdd} 12.5u {vdd} 12.505u 0)
 ren en_s en 1k
+cen en 0 0.5p
 vdet det_s 0 0
 rdet det_s det_en 1k
+cdet det_en 0 0.5p
 vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
 rlo lo 0 1k

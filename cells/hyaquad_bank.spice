@@ -2,8 +2,8 @@
 .subckt hyaquad_bank ph b0 b1 b2 b3 vdd vss
 
 * fixed tuning cap
-* 0.8 pF lands code 1000 near 7 MHz with 33 uH
-xfix ph vss cap_cmim w=23u l=23u
+* 1.25 pF lands code 1000 near 7 MHz with 33 uH
+xfix ph vss cap_cmim w=28.9u l=28.9u
 
 * binary units of 150 fF
 xc0 ph p0 cap_cmim w=10u l=10u

@@ -13,10 +13,10 @@ xdrv2 ph3 drv2 en hold vbn vbp vdd vss hyaquad_driver
 xdrv3 ph0 drv3 en hold vbn vbp vdd vss hyaquad_driver
 
 * clamps timed from the opposite phase
-xclamp0 ph0 ph2 vbn vbp vdd vss hyaquad_clamp
-xclamp1 ph1 ph3 vbn vbp vdd vss hyaquad_clamp
-xclamp2 ph2 ph0 vbn vbp vdd vss hyaquad_clamp
-xclamp3 ph3 ph1 vbn vbp vdd vss hyaquad_clamp
+xclamp0 ph0 ph2 vdd vss hyaquad_clamp
+xclamp1 ph1 ph3 vdd vss hyaquad_clamp
+xclamp2 ph2 ph0 vdd vss hyaquad_clamp
+xclamp3 ph3 ph1 vdd vss hyaquad_clamp
 
 * trim banks
 xbank0 ph0 trim0_0 trim0_1 trim0_2 trim0_3 vdd vss hyaquad_bank

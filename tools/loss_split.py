@@ -20,7 +20,7 @@ CORNERS = {
 }
 # supply of each block class in the split core
 SUPPLIES = {"hyaquad_driver": "vdd_driver", "hyaquad_clamp": "vdd_clamp", "hyaquad_bias": "vdd_bias"}
-CODES = (10, 10, 9, 10)
+CODES = (9, 9, 9, 9)
 
 
 def split_core(text):
@@ -63,6 +63,7 @@ def deck(folder, corner):
         "vmid mid 0 {vdd/2}",
         f"ven en_s 0 pwl(0 0 {trim_bench.EN_US}u 0 {trim_bench.EN_US + 0.005}u {{vdd}})",
         "ren en_s en 1k",
+        "cen en 0 0.5p",
         "vhi hi_s 0 {vdd}",
         "rhi hi_s hi 1k",
         "rlo lo 0 1k",

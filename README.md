@@ -1,0 +1,79 @@
+# hyaquad
+
+hyaquad is a hard macro on IHP SG13G2 that makes the four-phase trapezoidal power clock of an adiabatic logic core at 7 MHz. It is a ring of four LC stages. Each stage is a split-gate complementary sg13_lv pair in class AB whose drain drives an off-chip inductor (33 uH) into its phase node, and each phase feeds the next stage's gates through cap_cmim coupling capacitors, so the ring cannot latch at DC. Every phase carries a 4-bit MIM trim bank, a fixed tuning cap and two MOS clamps, and an XOR quadrature detector gives the tester a DC reading for each adjacent pair.
+
+```
+ ph1 -> [stage 0] -> drv0 -> L (off chip) -> ph0 -> [stage 3] -> ph3 -> [stage 2] -> ph2 -> [stage 1] -> ph1
+          gates: cap_cmim from ph1,          ph0: load, bank, fixed cap,
+          rhigh to vbn / vbp                      clamps gated from ph2, pad
+ hyaquad_bias -> vbn, vbp        preset and shut-down timing (en)
+ ph0..ph3 -> hyaquad_detector -> det01 det12 det23 det30
+```
+
+The signal travels round the ring against the clock order: stage k drives ph[k] from ph[k+1] with a quarter period of lag, so ph0, ph1, ph2 and ph3 follow each other 90 degrees apart.
+
+## Results
+
+Figures from `signoff run signoff/hyaquad.toml`, all on the schematic (kit transistors with estimated wire loads and the board fixture). No layout has been drawn or extracted yet, and the behavioural model does not exist yet. Binding rows use codes trimmed at 27 C and 1.2 V for the corner's process and held at the corner's supply and temperature. Samples are 20 mismatch draws at tt, each with its own inductor values within 3%.
+
+RESULTS_TABLE
+
+A row marked pending is listed in `signoff/pending` with its figure and reason. `doc/design_review.rst` holds the review findings, the loss split and the attempts on each missed row, and `doc/design.md` the frequency plan and trim.
+
+## Blocks
+
+| cell | contents |
+|---|---|
+| hyaquad_driver | split-gate pair (20 um / 60 um), coupling caps, gate pole near 20 MHz, bias resistors, gate pull-off and hold switches |
+| hyaquad_bias | rhigh reference, 1/10 replicas of the pair, decoupling, enable |
+| hyaquad_clamp | nmos and pmos clamps gated from the opposite phase through cap_cmim, biased from vbn and vbp |
+| hyaquad_bank | binary cap_cmim bank of 150 fF units with bottom-plate switches, and the fixed tuning cap |
+| hyaquad_detector | inverter slicers, XOR gates and two-section rppd/cap_cmim low-pass filters, power-gated by det_en |
+| hyaquad_core | the ring, the bias, the preset and the shut-down timing |
+| hyaquad | core, detector and estimated wire loads (hyaquad_wires.spice) |
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| en | input | ring enable, active high |
+| det_en | input | detector enable, active high, low for every efficiency figure |
+| trim0_0 ... trim3_3 | input | bank code of each phase, bit 0 first, mid code 1000 |
+| drv0 ... drv3 | output | drains, to the inductors through pads |
+| ph0 ... ph3 | inout | phase nodes, inductor return pads and the core's power clock |
+| det01, det12, det23, det30 | output | detector readings, about vdd/2 at 90 degrees |
+
+## Verification
+
+The specification asks for no synthesised logic (enable and trim are static pins), so there is no logic bench and no planted logic fault. The planted circuit fault (`tests/faults/filter_cap_typo.patch`) draws the first detector filter capacitor at ten times its area and must fail the detector settling row.
+
+| bench | kind | prints |
+|---|---|---|
+| ring | deck, en rising from rest, code 1000 | correct_order, startup_us, freq_mhz, idle_ua, efficiency figures |
+| ring_two_phase | deck, started in the two-phase pattern by .ic | correct_order |
+| ring_shutdown | deck, en falling in steady state | drv_excursion_mv, vds_max_v |
+| loopgain | deck, AC, stage 0 alone with its ring loads | quad_gain, reverse_gain, inphase_gain, antiphase_gain with their frequencies, node_pf, lc_freq_mhz |
+| detector | deck, trapezoids from 1.7 kOhm at exactly 90 degrees | offset01_deg ... offset30_deg, settle_us, gain_mv_per_deg, load_change_ff |
+| trim | command (tools/trim_bench.py) | freq_mhz, spacing_err_deg, spread_deg, eff_pct, power_uw, swing_high_pct, swing_low_pct, startup_us, missed |
+
+The measurement scripts in `tools/` (numpy) have pytest tests in `tests/` on signals with known answers.
+
+## Running
+
+The project needs `signoff`, the sign-off command of this workplace, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
+
+Set-up:
+
+```
+apt-get update && apt-get install -y make patch
+python3 -m pip install numpy scipy pytest matplotlib
+```
+
+Test command (pytest, then `signoff run` on every configuration in `signoff/`):
+
+```
+make test
+```
+
+Other targets: `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`).
