@@ -25,11 +25,12 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        vbn or vbp from hyaquad_bias (rhigh reference, 1/10 replicas).
      - trim bench eff_pct at every corner; ring bench idle_ua; loss split
        (make losses)
-     - The rest current is set by design, and idle current with en low is
-       0.01 uA at tt and 0.85 uA at fast_hot (ring). The drivers still lose
-       138 uW at tt and 184 uW at fast_hot (channel, crossover and drain
-       switching together, loss split below). Efficiency misses at every
-       corner: 47% at tt (trim). Open, in signoff/pending.
+     - The rest current is set by design (rppd reference), and idle current
+       with en low is 0.01 uA at tt and 0.87 uA at fast_hot (ring). The
+       drivers still lose 149 uW at tt and 189 uW at fast_hot (channel,
+       crossover and drain switching together, loss split below).
+       Efficiency misses at every corner: 47.0% (tt), 51.1% (slow_cold),
+       43.9% (fast_hot) (trim). Open, in signoff/pending.
    * - 2
      - Two-phase mode: the coupling high-pass gives a stage gain of 3 to 4 at
        0.5 to 2 MHz, which no single-stage filter removes.
@@ -38,8 +39,8 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        cap from drv[k+2] stays in reserve.
      - ring_two_phase at every corner; loopgain antiphase_gain
      - The ring started in the two-phase pattern ends in the correct order at
-       tt, slow_cold and fast_hot. antiphase_gain is 4.5 at 0.87 MHz (tt),
-       3.3 (slow_cold) and 5.7 (fast_hot), so the mode is suppressed by
+       tt, slow_cold and fast_hot. antiphase_gain is 4.7 at 0.83 MHz (tt),
+       3.8 (slow_cold) and 5.4 (fast_hot), so the mode is suppressed by
        competition alone. The mode-selective cap was not needed.
    * - 3
      - A common preset is a pure in-phase kick, and a symmetric ring stays at
@@ -49,26 +50,29 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        period, a (1, 0, -1, 0) pattern. It now fires about 1 us after en, once
        the gates are biased (see doc/failures).
      - ring bench at every corner, no bench kick
-     - Correct order from en at all three corners. Start-up is 1.7 us at tt
-       and 8.0 us at slow_cold, where the kick decays and the ring grows from
-       what is left.
+     - Correct order from en at all three corners. Start-up is 1.10 us (tt),
+       5.87 us (slow_cold) and 0.66 us (fast_hot) (trim). At slow_cold the
+       kick decays and the ring grows from what is left.
    * - 4
      - The trim could not see the frequency: the readings add to 2 vdd.
      - high
      - Spacings s_k = 360 d_k / sum(d); frequency from the waveform; three
        spacings and the frequency solved for four codes.
      - trim bench at every corner and 20 samples; tests of the solver
-     - The trim lands every sample at tt: frequency 7.00 MHz, worst spacing
-       error 0.89 degree over 20 samples, missed = 0.
+     - The trim lands every sample at tt: worst spacing error 1.14 degree
+       over 20 samples, missed = 0 in each. At tt the frequency is
+       7.000 MHz. Held at slow_cold and fast_hot it is 6.949 and 7.018 MHz,
+       but at fast_hot the solver asks for codes 16 and 17, outside the bank.
    * - 5
      - The large-signal ring runs below the LC resonance.
      - medium
      - Ratio measured, then 33 uH and a 0.8 pF fixed cap chosen; per-LSB steps
        from a large-signal bank sweep.
      - ring freq_mhz; loopgain lc_freq_mhz; make sweep
-     - The ring runs at 7.05 MHz at code 1000 against an LC resonance of
-       7.72 MHz (12.9 pF at ph0), a ratio of 0.91. One LSB of bank 0 moves
-       s01 by -0.34 degree and the frequency by -7.6 kHz.
+     - The ring runs at 7.03 MHz at code 1000 against an LC resonance of
+       7.58 MHz (13.4 pF at ph0), a ratio of 0.93. One LSB of bank 0 moves
+       s01 by -0.40 degree and the frequency by -7.7 kHz. The bank covers
+       the inductor's 3% but not the cap_cmim corners as well.
    * - 6
      - Detector settling: equal sections load each other.
      - medium
@@ -85,8 +89,8 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
      - trim eff_pct and power_uw; loss split
      - With a rail-to-rail square drain into a tank gain near 2.8, the phases
        would swing about 2 V; the clamps and junctions take the excess and
-       lose 178 uW at tt. Clamps wide enough to carry it latch each phase with
-       its opposite one. DC power is 712 uW at tt against 630. Open.
+       lose 147 uW at tt. Clamps wide enough to carry it latch each phase with
+       its opposite one. DC power is 678 uW at tt against 630. Open.
    * - 8
      - Shut-down with current in the inductors drives the drains a diode drop
        past the rails.
@@ -94,15 +98,15 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
      - Each nmos is held on for about 1 us by an RC of kit devices, then
        turned off slowly through its bias resistor.
      - ring_shutdown at every corner
-     - drv_excursion_mv is 21 (tt), 26 (slow_cold) and 24 (fast_hot).
+     - drv_excursion_mv is 22 (tt), 28 (slow_cold) and 84 (fast_hot).
    * - 9
      - Loop-gain convention and the in-phase mode.
      - high
      - quad_gain read where the output leads by 90 degrees, in-phase and
        reverse reported; gate pole.
      - loopgain at every corner
-     - quad_gain 2.19 at 7.9 MHz (tt), 1.42 (slow_cold, a miss), 3.28
-       (fast_hot). inphase_gain 0.95 (tt), 0.48 (slow_cold), 1.45 (fast_hot,
+     - quad_gain 2.22 at 7.8 MHz (tt), 1.68 (slow_cold, a miss), 2.79
+       (fast_hot). inphase_gain 0.95 (tt), 0.57 (slow_cold), 1.27 (fast_hot,
        a miss). Open.
 
 Loss split
@@ -257,5 +261,5 @@ rest current meets both rows.
      - not run
      - 1.31
    * - 20 MHz pole, rppd reference and clamp gates at the rails (kept)
-     - 1.71
-     - 1.30
+     - 1.68
+     - 1.27

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tools import detector  # noqa: E402
 from tools.detector import (  # noqa: E402
     CHANNELS, COLUMNS, DetectorError, figures, read_table,
 )
@@ -102,7 +103,17 @@ def test_load_change():
     assert figures(synthetic(load_on=6e-15))["load_change_ff"] == pytest.approx(4.0, abs=0.1)
 
 
-def test_unsettled_run_fails():
+def test_unsettled_run_gives_only_a_lower_bound():
+    result = figures(synthetic(tau=1.5e-6))
+    # settling runs past the final window: the bound is window start less enable
+    assert set(result) == {"settle_us"}
+    assert result["settle_us"] > 4.0
+    assert result["settle_us"] < STOP * 1e6
+
+
+def test_unsettled_short_run_fails(monkeypatch):
+    # a bound under the limit decides nothing
+    monkeypatch.setattr(detector, "SETTLE_LIMIT_US", 10.0)
     with pytest.raises(DetectorError, match="settled"):
         figures(synthetic(tau=1.5e-6))
 

@@ -7,6 +7,9 @@ COLUMNS = ("time", "v(det_en)", "v(ph0)", "ph0_current") + tuple(f"v({name})" fo
 SHIFT_DEG = 10.0
 BAND_DEG = 0.1
 FINAL_PERIODS = 7
+# the specification's settling limit: a run that has not settled is only
+# decided, as a lower bound, where the bound already exceeds it
+SETTLE_LIMIT_US = 4.0
 
 
 class DetectorError(Exception):
@@ -104,9 +107,13 @@ def settle_time(table, period, final, band=BAND_DEG):
         outside = centre[(np.abs(error) > band) & (centre >= start)]
         if len(outside):
             last = max(last, float(outside[-1]))
-    if last > time[-1] - FINAL_PERIODS * period:
-        raise DetectorError("the readings have not settled before the final window")
-    return last - start
+    window = time[-1] - FINAL_PERIODS * period
+    if last > window:
+        bound = window - start
+        if bound * 1e6 <= SETTLE_LIMIT_US:
+            raise DetectorError("the readings have not settled before the final window")
+        return bound, False
+    return last - start, True
 
 
 def capacitance(time, phase, current, after, before):
@@ -138,8 +145,12 @@ def load_change(table):
 def figures(table, shifted=None):
     period = period_of(table["time"], table["v(ph0)"])
     final = final_readings(table, period)
+    settle, settled = settle_time(table, period, final)
+    if not settled:
+        # the last readings are not final: nothing else can be read from them
+        return {"settle_us": settle * 1e6}
     result = {f"offset{name[3:]}_deg": value for name, value in offsets(final).items()}
-    result["settle_us"] = settle_time(table, period, final) * 1e6
+    result["settle_us"] = settle * 1e6
     if shifted is not None:
         moved = final_readings(shifted, period_of(shifted["time"], shifted["v(ph0)"]))
         result["gain_mv_per_deg"] = 1e3 * (moved["det01"] - final["det01"]) / SHIFT_DEG

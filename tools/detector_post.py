@@ -17,6 +17,8 @@ def main():
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    if set(values) == {"settle_us"}:
+        print("note: the readings had not settled when the run ended; settle_us is a lower bound")
     return 0
 
 

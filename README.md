@@ -14,9 +14,31 @@ The signal travels round the ring against the clock order: stage k drives ph[k] 
 
 ## Results
 
-Figures from `signoff run signoff/hyaquad.toml`, all on the schematic (kit transistors with estimated wire loads and the board fixture). No layout has been drawn or extracted yet, and the behavioural model does not exist yet. Binding rows use codes trimmed at 27 C and 1.2 V for the corner's process and held at the corner's supply and temperature. Samples are 20 mismatch draws at tt, each with its own inductor values within 3%.
+Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clone), all on the schematic (kit transistors with estimated wire loads and the board fixture). No layout has been drawn or extracted yet, and the behavioural model does not exist yet. Binding rows use codes trimmed at 27 C and 1.2 V for the corner's process and held at the corner's supply and temperature. Samples are 20 mismatch draws at tt, each with its own inductor values within 3%.
 
-RESULTS_TABLE
+| row | limit | tt | slow_cold | fast_hot | bench | status |
+|---|---|---|---|---|---|---|
+| function_typical, function (correct order from en) | at least 1 | 1 | 1 | 1 | ring | met |
+| function_two_phase (own row) | at least 1 | 1 | 1 | 1 | ring_two_phase | met |
+| shutdown_excursion (own row) | at most 300 mV | 22 | 28 | 84 | ring_shutdown | met |
+| loop_gain | at least 2 | 2.22 | 1.68 | 2.79 | loopgain | pending |
+| inphase_mode | at most 1 | 0.95 | 0.57 | 1.27 | loopgain | pending |
+| efficiency | at least 60% | 47.0 | 51.1 | 43.9 | trim | pending |
+| efficiency_stretch | at least 70% at tt | 47.0 | | | trim | stretch, missed |
+| frequency | 6.86 to 7.14 MHz | 7.000 | 6.949 | 7.018 | trim | met |
+| spacing | at most 2 deg | 0.04 | 0.37 | 0.03 | trim | met |
+| spacing_mismatch (20 samples at tt) | at most 2 deg | worst 1.14 | | | trim | met |
+| trim_landed (20 samples at tt) | at most 0 | 0 in every sample | | | trim | met |
+| spread_before_trim (20 samples at tt) | at most 2 deg | worst 2.34 | | | trim | stretch, missed |
+| swing_high | at least 95% | 118 | 122 | 115 | trim | met |
+| swing_low | at most 5% | -19.6 | -22.8 | -18.1 | trim | met |
+| startup | at most 10 us | 1.10 | 5.87 | 0.66 | trim | met |
+| dc_power | at most 630 uW at tt | 678 | | | trim | pending |
+| detector_offset_01 ... _30 (sigma, 20 samples at tt) | at most 0.5 deg | 0.049, 0.053, 0.054, 0.060 | | | detector | met |
+| detector_settle | at most 4 us | 3.19 | 3.77 | 2.66 | detector | met |
+| model_frequency | at most 1% | | | | model | pending, no model yet |
+
+The phases overshoot the rails (swing_high above 100%, swing_low below 0), which the swing rows accept and which costs efficiency. At slow_cold and fast_hot the trim bench holds the code found at 27 C and 1.2 V for that process: at fast_hot the solver asks for codes 16 and 17, outside the bank, so the bank is clipped at 1111 and the run prints missed = 1. The trim range covers the inductor's 3% but not the capacitor corners as well.
 
 A row marked pending is listed in `signoff/pending` with its figure and reason. `doc/design_review.rst` holds the review findings, the loss split and the attempts on each missed row, and `doc/design.md` the frequency plan and trim.
 

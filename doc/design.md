@@ -2,18 +2,18 @@
 
 ## Frequency plan
 
-The first whole-ring transient (40 uH, 10 MHz gate pole) ran at 6.1 MHz, 0.87 of the LC resonance, because the clamped flat tops add dwell and the gate pole adds lag. With the gate pole moved to 20 MHz the ring runs at 0.91 of the resonance: the ring bench gives 7.05 MHz at code 1000 at tt, and the loopgain bench gives 12.9 pF on ph0 at that frequency, so the LC resonance with 33 uH is 7.72 MHz (schematic).
+The first whole-ring transient (40 uH, 10 MHz gate pole) ran at 6.1 MHz, 0.87 of the LC resonance, because the clamped flat tops add dwell and the gate pole adds lag. With the gate pole at 20 MHz the ring runs at 0.93 of the resonance: the ring bench gives 7.03 MHz at code 1000 at tt, and the loopgain bench gives 13.4 pF on ph0 at the quadrature frequency, so the LC resonance with 33 uH is 7.58 MHz (both on the schematic, in the CI run).
 
-No E12 value near 40 uH lands 7 MHz at code 1000 with a 10 pF load, since 40 uH and 39 uH would need less than the 10 pF load alone. We use 33 uH and a 0.8 pF fixed cap per phase. Code 1000 then sits 0.8% above 7 MHz and the trim settles near 1010 at tt. A step of one LSB on every bank moves the frequency by about 30 kHz (0.43%), so the eight codes on each side span about 3.4%, more than the inductor's 3%.
+No E12 value near 40 uH lands 7 MHz at code 1000 with a 10 pF load: 39 uH and 40 uH would need less capacitance than the node already carries. We use 33 uH and a 1.25 pF fixed cap per phase. Code 1000 then sits 0.4% above 7 MHz and the trim lands on 1001 at tt. One LSB on every bank moves the frequency by about 31 kHz (0.44%), so the eight codes on each side span about 3.5%, more than the inductor's 3%, but not the cap_cmim corners on top of it: at fast_hot the trim asks for codes 16 and 17.
 
 | figure | value | run |
 |---|---|---|
 | inductor | 33 uH, Q = 30 at 7 MHz (48.4 Ohm) | fixture |
-| fixed cap | 0.8 pF per phase | hyaquad_bank |
-| ring frequency at code 1000 | 7.05 MHz | ring, tt, schematic |
-| LC resonance on ph0 | 7.72 MHz (12.9 pF) | loopgain, tt, schematic |
-| ratio | 0.91 | |
-| bank 0, one LSB | s01 -0.34 deg, s12 +0.09, s23 +0.06, f -7.6 kHz | make sweep, tt, schematic |
+| fixed cap | 1.25 pF per phase | hyaquad_bank |
+| ring frequency at code 1000 | 7.03 MHz | ring, tt, schematic |
+| LC resonance on ph0 | 7.58 MHz (13.4 pF) | loopgain, tt, schematic |
+| ratio | 0.93 | |
+| bank 0, one LSB | s01 -0.40 deg, s12 +0.14, s23 +0.11, f -7.7 kHz | make sweep, tt, schematic |
 
 ## Trim
 
