@@ -7,9 +7,10 @@ xenb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * reference
 xsw top enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 290 kOhm: about 3 uA at tt, so near 30 uA in each driver through the 1/10
-* replicas; rppd rather than rhigh, whose corner spread and temperature
-* coefficient widened the rest current from 0.64 to 1.5 times its typical value
+* 290 kOhm: about 2.7 uA at tt. The drivers rest near 50 uA, not ten times
+* that, because their drains sit at mid-rail and the replicas' at one Vgs.
+* rppd rather than rhigh, whose corner spread and temperature coefficient
+* widened the rest current from 0.64 to 1.5 times its typical value
 xref top vbn vss rppd w=0.5u l=555u
 * 1/10 of the driver nmos
 xrepn vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
