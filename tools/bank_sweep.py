@@ -1,6 +1,5 @@
 """Bank sweep at tt: per-LSB steps of the spacings and frequency for the trim"""
 import json
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +10,7 @@ if __package__ in (None, ""):
 from tools import phases, trim_bench
 
 ROOT = Path(__file__).resolve().parents[1]
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS = trim_bench.MODELS
 HEADER = f"""* tt, 1.2 V, 27 C
 .lib {MODELS}/cornerMOSlv.lib mos_tt
 .lib {MODELS}/cornerRES.lib res_typ
@@ -39,11 +38,7 @@ def main():
     folder = ROOT / "build" / "bank_sweep"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(HEADER)
-    osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise SystemExit(f"no OSDI models under {MODELS.parent / 'osdi'}")
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    trim_bench.standalone(folder)
     (folder / "cells.spice").write_text("".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
     with ThreadPoolExecutor(2) as pool:
         results = dict(zip(CODES, pool.map(lambda item: measure(folder, *item), CODES.items())))

@@ -1,6 +1,4 @@
 """Loss split of the ring at a corner, from one transient with split supplies"""
-import os
-import re
 import sys
 from pathlib import Path
 
@@ -12,7 +10,7 @@ if __package__ in (None, ""):
 from tools import phases, trim_bench, waves
 
 ROOT = Path(__file__).resolve().parents[1]
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+MODELS = trim_bench.MODELS
 CORNERS = {
     "tt": ("tt", "typ", "typ", 27, 1.2),
     "fast_hot": ("ff", "bcs", "bcs", 85, 1.32),
@@ -121,9 +119,7 @@ def main(argv):
     for corner in corners:
         folder = ROOT / "build" / "losses" / corner
         folder.mkdir(parents=True, exist_ok=True)
-        osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))
-        (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {p}\n" for p in osdi))
-        os.environ["SPICE_USERINIT_DIR"] = str(folder)
+        trim_bench.standalone(folder)
         text, saved, vdd = deck(folder, corner)
         data = trim_bench.simulate(folder, "losses", text, saved)
         rows, freq = split(data, vdd, 6.2832 * 7e6 * trim_bench.INDUCTOR / 30)

@@ -29,8 +29,20 @@ DETECTORS = ["v(det01)", "v(det12)", "v(det23)", "v(det30)"]
 LIMITS = {"spacing_deg": 2.0, "f_low": 6.86e6, "f_high": 7.14e6}
 
 
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def standalone(folder):
+    """Start-up file for runs outside signoff: one thread and the kit's OSDI models."""
+    osdi = sorted((MODELS.parent / "osdi").glob("*.osdi"))
+    if not osdi:
+        raise BenchError(f"no OSDI models under {MODELS.parent / 'osdi'}")
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
 
 def conditions(header, temp=None, vdd=None):

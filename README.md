@@ -47,8 +47,8 @@ A row marked pending is listed in `signoff/pending` with its figure and reason. 
 | cell | contents |
 |---|---|
 | hyaquad_driver | split-gate pair (20 um / 60 um), coupling caps, gate pole near 20 MHz, bias resistors, gate pull-off and hold switches |
-| hyaquad_bias | rhigh reference, 1/10 replicas of the pair, decoupling, enable |
-| hyaquad_clamp | nmos and pmos clamps gated from the opposite phase through cap_cmim, biased from vbn and vbp |
+| hyaquad_bias | rppd reference, 1/10 replicas of the pair, decoupling, enable |
+| hyaquad_clamp | nmos and pmos clamps gated from the opposite phase through cap_cmim, gates resting at the rails |
 | hyaquad_bank | binary cap_cmim bank of 150 fF units with bottom-plate switches, and the fixed tuning cap |
 | hyaquad_detector | inverter slicers, XOR gates and two-section rppd/cap_cmim low-pass filters, power-gated by det_en |
 | hyaquad_core | the ring, the bias, the preset and the shut-down timing |
