@@ -98,6 +98,6 @@ Test command (pytest, then `signoff run` on every configuration in `signoff/`):
 make test
 ```
 
-A whole CI run (`.ci/run`) took 1216 s on 8 cores.
+A whole CI run (`.ci/run`) took 1306 s on 8 cores.
 
 Other targets: `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`).
