@@ -21,22 +21,35 @@ rphase3 source3 ph3 1.7k
 venable enable_source 0 pulse(0 {vdd} 0.4u 3n 3n 1 2)
 renable enable_source det_en 1k
 
-xdetector ph0 ph1 ph2 ph3 det_en det01 det12 det23 det30 vdd 0 hyaquad_detector
+xdetector ph0 ph1 ph2 ph3 det_en det01 det12 det23 det30 fout vdd 0 hyaquad_detector
 
-* tester pads
+* tester: pad, cable and input at each reading
 cpad01 det01 0 200f
 cpad12 det12 0 200f
 cpad23 det23 0 200f
 cpad30 det30 0 200f
+ctester01 det01 0 30p
+ctester12 det12 0 30p
+ctester23 det23 0 30p
+ctester30 det30 0 30p
+rtester01 det01 0 1meg
+rtester12 det12 0 1meg
+rtester23 det23 0 1meg
+rtester30 det30 0 1meg
+
+* tester: counter on the frequency output
+cpad_fout fout 0 200f
+ccounter fout 0 10p
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) vphase0#branch
+save v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) vphase0#branch v(fout) vsupply#branch
 tran 0.5n 6.4u
 let ph0_current = -i(vphase0)
-wrdata detector.dat v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) ph0_current
+let supply_current = -i(vsupply)
+wrdata detector.dat v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) ph0_current v(fout) supply_current
 * phase 1 ten degrees later for the gain
 alterparam shift_deg=10
 reset

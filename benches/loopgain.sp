@@ -1,4 +1,4 @@
-hyaquad stage gain with the ring opened at stage 0's coupling capacitors
+hyaquad stage gain with the ring opened at the gates of stages 0 and 2
 .include $ROOT/benches/fixture.spice
 
 * supplies and pins
@@ -10,45 +10,65 @@ vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
 rlo lo 0 1k
 
-* stage 0 driven from the source in place of ph1
-vin in0 0 dc {vdd/2} ac 1
+* stages 0 and 2 driven from the sources in place of ph1 and ph3
+* opposite inputs for the rotating modes, equal ones for the in-phase and
+* two-phase modes, so the clamps of the pair couple ph0 and ph2 as in the ring
+vin0 in0 0 dc {vdd/2} ac 1
+vin2 in2 0 dc {vdd/2} ac 1 180
 
 * probe of the ph0 node's load
 iprobe 0 ph0 dc 0 ac 0
 
-* stage 0 with the loads that the ring puts on drv0 and ph0
+* the opposite pair with the loads that the ring puts on its drains and phases
 xbias en vbn vbp vdd 0 hyaquad_bias
 xdrv0 in0 drv0 en 0 vbn vbp vdd 0 hyaquad_driver
+xdrv2 in2 drv2 en 0 vbn vbp vdd 0 hyaquad_driver
 xbank0 ph0 lo lo lo hi vdd 0 hyaquad_bank
-xdetector ph0 mid mid mid lo det01 det12 det23 det30 vdd 0 hyaquad_detector
+xbank2 ph2 lo lo lo hi vdd 0 hyaquad_bank
+xdetector ph0 mid ph2 mid lo det01 det12 det23 det30 fout vdd 0 hyaquad_detector
 cw_drv0 drv0 0 60f
+cw_drv2 drv2 0 60f
 cw_ph0 ph0 0 120f
+cw_ph2 ph2 0 120f
 
-* clamp 0 with its opposite phase at AC ground: its help to the rotating
-* mode is left out of the gain
-xclamp0 ph0 mid vdd 0 hyaquad_clamp
+* clamps of the pair, each timed from the other
+xclamp0 ph0 ph2 vdd 0 hyaquad_clamp
+xclamp2 ph2 ph0 vdd 0 hyaquad_clamp
 
-* replicas: stage 3's gates and clamp 2's coupling, which ph0 drives
+* replicas: the gates of stages 3 and 1, which ph0 and ph2 drive, and the
+* couplings of clamps 1 and 3 to their opposite phases
 xstage3 ph0 mid en 0 vbn vbp vdd 0 hyaquad_driver
-xclamp2 mid ph0 vdd 0 hyaquad_clamp
+xstage1 ph2 mid en 0 vbn vbp vdd 0 hyaquad_driver
 
 xboard0 drv0 ph0 mid hyaquad_board
+xboard2 drv2 ph2 mid hyaquad_board
 
 .save v(in0) v(ph0) i(l.xboard0.lind)
 .ac dec 200 10k 300meg
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* rotating modes
 run
 let stage = v(ph0)/v(in0)
 let stage_re = real(stage)
 let stage_im = imag(stage)
-set wr_singlescale
-set wr_vecnames
-wrdata loopgain.dat stage_re stage_im
+wrdata loopgain_rotating.dat stage_re stage_im
+
+* in-phase and two-phase modes
+alter vin2 acphase=0
+run
+let stage = v(ph0)/v(in0)
+let stage_re = real(stage)
+let stage_im = imag(stage)
+wrdata loopgain_even.dat stage_re stage_im
 
 * node load
-alter vin acmag=0
+alter vin0 acmag=0
+alter vin2 acmag=0
 alter iprobe acmag=1
 run
 let load = (1 + i(l.xboard0.lind))/v(ph0)

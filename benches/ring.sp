@@ -15,19 +15,22 @@ cen en 0 0.5p
 vdet det_s 0 0
 rdet det_s det_en 1k
 cdet det_en 0 0.5p
+
+* pad and tester counter on the frequency output
+cfout fout 0 10.5p
 vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
 rlo lo 0 1k
 
 xdut en det_en lo lo lo hi lo lo lo hi lo lo lo hi lo lo lo hi
-+ drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3 det01 det12 det23 det30 vdd 0 hyaquad
++ drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3 det01 det12 det23 det30 fout vdd 0 hyaquad
 
 xboard0 drv0 ph0 mid hyaquad_board
 xboard1 drv1 ph1 mid hyaquad_board
 xboard2 drv2 ph2 mid hyaquad_board
 xboard3 drv3 ph3 mid hyaquad_board
 
-.save v(ph0) v(ph1) v(ph2) v(ph3) v(en) i(vdd) i(vmid)
+.save v(ph0) v(ph1) v(ph2) v(ph3) v(drv0) v(drv1) v(drv2) v(drv3) v(en) i(vdd) i(vmid)
 .tran 2n 14u
 
 .control
@@ -38,6 +41,6 @@ let idle_ua = -idle*1e6
 print idle_ua
 set wr_singlescale
 set wr_vecnames
-wrdata ring.dat v(ph0) v(ph1) v(ph2) v(ph3) v(en) i(vdd) i(vmid)
+wrdata ring.dat v(ph0) v(ph1) v(ph2) v(ph3) v(drv0) v(drv1) v(drv2) v(drv3) v(en) i(vdd) i(vmid)
 .endc
 .end

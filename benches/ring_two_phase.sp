@@ -15,12 +15,15 @@ cen en 0 0.5p
 vdet det_s 0 0
 rdet det_s det_en 1k
 cdet det_en 0 0.5p
+
+* pad and tester counter on the frequency output
+cfout fout 0 10.5p
 vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
 rlo lo 0 1k
 
 xdut en det_en lo lo lo hi lo lo lo hi lo lo lo hi lo lo lo hi
-+ drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3 det01 det12 det23 det30 vdd 0 hyaquad
++ drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3 det01 det12 det23 det30 fout vdd 0 hyaquad
 
 xboard0 drv0 ph0 mid hyaquad_board
 xboard1 drv1 ph1 mid hyaquad_board

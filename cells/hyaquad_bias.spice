@@ -5,27 +5,56 @@
 xenb_n enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xenb_p enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reference
-xsw top enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* 290 kOhm: about 2.7 uA at tt. The drivers rest near 50 uA, not ten times
-* that, because their drains sit at mid-rail and the replicas' at one Vgs.
-* rppd rather than rhigh, whose corner spread and temperature coefficient
-* widened the rest current from 0.64 to 1.5 times its typical value
-xref top vbn vss rppd w=0.5u l=555u
-* 1/10 of the driver nmos
+* constant-gm core
+* weak inversion, so the core gm is ln(16)/R; 2 um lengths keep the
+* mirrors and the wide device out of channel-length modulation
+xcore_n ng ng vss vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* 16 times xcore_n
+xcore_wide cas ng src vss sg13_lv_nmos w=64u l=2u ng=16 as=13.4p ad=12.2p ps=85.4u pd=76.2u
+* holds the wide drain near the diode's, which takes the supply out of the
+* core current
+xcore_cas pg cg cas vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=28.2u pd=19u
+* cascode gate from a branch of its own: on vbn, the charging of the stage
+* gates through their coupling caps starved the cascode at slow_cold and the
+* core fell back to zero current
+xcas_feed cg pg vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=9.36u pd=9.36u
+* long, for a Vgs well above the cascode's
+xcas_diode cg cg vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 140 kOhm: 0.7 uA a branch at tt
+xref src vss vss rppd w=0.5u l=270u
+xcore_p pg pg vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=9.36u pd=9.36u
+xcore_mirror ng pg vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=9.36u pd=9.36u
+
+* nmos line
+* four times the core current into 1/10 of the stage nmos (20 um); the stage
+* rests near 43 uA at tt (bias bench), for a quadrature gain near 2, because its drain
+* sits at mid-rail and the replica's at one Vgs
+xfeed_n vbn pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=28.2u pd=19u
 xrepn vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pmos line
-xrepp vbp vbp vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xmirror vbp vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* wider than 1/10 of the stage pmos (60 um) for equal nmos and pmos rest current
+xfeed_p vbp ng vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=28.2u pd=19u
+xrepp vbp vbp vdd vdd sg13_lv_pmos w=5.6u l=0.13u as=1.9p ad=1.9p ps=12u pd=12u
+
+* start-up
+* kick is charged while en is low and pulls pg down once en rises; the core
+* current then discharges it through xkick_sense, and nothing is drawn
+* after that. A core that stops later is restarted only by the next en.
+xkick_pre kick en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkick_sense kick ng vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkick pg kick kick_en vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xkick_en kick_en en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * off state
+xoff_ng ng enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoff_cg cg enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xoff_pg pg en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xoffn vbn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xoffp vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * decoupling
-* 0.5 pF: settles with the reference in 0.15 us and still holds the ripple
-* of the gate resistors, whose quadrature currents cancel
+* 0.5 pF holds the ripple of the gate resistors, whose quadrature currents cancel
 xdecn vbn vss cap_cmim w=18.3u l=18.3u
 xdecp vbp vdd cap_cmim w=18.3u l=18.3u
 .ends hyaquad_bias

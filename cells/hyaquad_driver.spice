@@ -2,7 +2,7 @@
 .subckt hyaquad_driver in drv en hold vbn vbp vdd vss
 
 * output pair
-* about 0.9 mS at the 50 uA rest current; 31 ohm with a full gate, about
+* about 0.9 mS at the 43 uA rest current; 31 ohm with a full gate, about
 * 160 ohm with the 0.95 V that the coupled gate reaches
 xmn drv gn vss vss sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
 * three times the nmos width for equal strength and a mid-rail threshold

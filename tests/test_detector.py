@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from tools import detector  # noqa: E402
 from tools.detector import (  # noqa: E402
-    CHANNELS, COLUMNS, DetectorError, figures, read_table,
+    CHANNELS, COLUMNS, SHIFT_COLUMNS, DetectorError, figures, read_table,
 )
 
 FREQUENCY = 7e6
@@ -34,7 +34,14 @@ def trapezoid(time, delay=0.0):
     return VDD * np.interp(phase, [0, 0.25, 0.5, 0.75, 1.0], [0, 1, 1, 0, 0])
 
 
-def synthetic(spacings=(90, 90, 90, 90), tau=0.3e-6, load_off=10e-15, load_on=13e-15, seed=1):
+def square(time, frequency, edge=2e-9):
+    phase = np.mod(time * frequency, 1.0) / frequency
+    half = 0.5 / frequency
+    return VDD * np.interp(phase, [0, edge, half, half + edge, 2 * half], [0, 1, 1, 0, 0])
+
+
+def synthetic(spacings=(90, 90, 90, 90), tau=0.3e-6, load_off=10e-15, load_on=13e-15, seed=1,
+              fout_frequency=FREQUENCY, fout_edge=2e-9, supply_off=2e-9, supply_on=150e-6):
     time = grid(seed)
     phase = trapezoid(time)
     enable = VDD * np.clip((time - ENABLE) / 3e-9 + 0.5, 0, 1)
@@ -46,6 +53,10 @@ def synthetic(spacings=(90, 90, 90, 90), tau=0.3e-6, load_off=10e-15, load_on=13
         table[f"v({name})"] = final * (1 - np.exp(-started / tau)) + ripple * (time > ENABLE)
     load = np.where(time < ENABLE, load_off, load_on)
     table["ph0_current"] = load * np.gradient(phase, time)
+    table["v(fout)"] = np.where(time > ENABLE + 20e-9, square(time, fout_frequency, fout_edge), 0.0)
+    # coupled charge that cancels over whole periods
+    coupling = 1e-6 * np.sin(2 * np.pi * FREQUENCY * time)
+    table["supply_current"] = np.where(time < ENABLE, supply_off, supply_on) + coupling
     return table
 
 
@@ -101,6 +112,46 @@ def test_gain_sign_follows_spacing():
 def test_load_change():
     assert figures(synthetic())["load_change_ff"] == pytest.approx(3.0, abs=0.1)
     assert figures(synthetic(load_on=6e-15))["load_change_ff"] == pytest.approx(4.0, abs=0.1)
+
+
+@pytest.mark.parametrize("frequency", [7e6, 3.5e6, 14e6])
+def test_fout_counts_its_frequency(frequency):
+    result = figures(synthetic(fout_frequency=frequency))
+    assert result["fout_freq_mhz"] == pytest.approx(frequency * 1e-6, rel=1e-4)
+
+
+def test_fout_edge_and_rest():
+    result = figures(synthetic(fout_edge=5e-9))
+    # 10% to 90% of a linear 5 ns edge
+    assert result["fout_edge_ns"] == pytest.approx(4.0, rel=0.02)
+    assert result["fout_off_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_fout_high_while_disabled_is_read():
+    table = synthetic()
+    table["v(fout)"] = np.where(table["time"] < ENABLE, VDD, table["v(fout)"])
+    assert figures(table)["fout_off_mv"] == pytest.approx(1e3 * VDD)
+
+
+def test_fout_stuck_fails():
+    table = synthetic()
+    table["v(fout)"] = np.zeros_like(table["time"])
+    with pytest.raises(DetectorError, match="fout"):
+        figures(table)
+
+
+def test_fout_without_full_swing_fails():
+    table = synthetic()
+    table["v(fout)"] = 0.7 * table["v(fout)"]
+    with pytest.raises(DetectorError, match="fout edges"):
+        figures(table)
+
+
+@pytest.mark.parametrize("off, on", [(0.2e-6, 150e-6), (40e-6, 1e-6)])
+def test_supply_current_on_and_off(off, on):
+    result = figures(synthetic(supply_off=off, supply_on=on))
+    assert result["supply_off_ua"] == pytest.approx(off * 1e6, rel=1e-3, abs=1e-3)
+    assert result["supply_on_ua"] == pytest.approx(on * 1e6, rel=1e-3, abs=1e-3)
 
 
 def test_unsettled_run_gives_only_a_lower_bound():
@@ -165,14 +216,16 @@ def run_post(folder):
 
 def test_post_prints_figures(tmp_path):
     write(tmp_path / "detector.dat", synthetic(spacings=(91, 89, 90, 90)))
-    write(tmp_path / "detector_shift.dat", synthetic(spacings=(101, 79, 90, 90), seed=2))
+    write(tmp_path / "detector_shift.dat", synthetic(spacings=(101, 79, 90, 90), seed=2), SHIFT_COLUMNS)
     completed = run_post(tmp_path)
     assert completed.returncode == 0, completed.stderr
     values = dict(line.split(" = ") for line in completed.stdout.splitlines())
     assert float(values["offset01_deg"]) == pytest.approx(1, abs=1e-3)
     assert float(values["gain_mv_per_deg"]) == pytest.approx(1e3 * VDD / 180, rel=1e-3)
     assert set(values) == {"offset01_deg", "offset12_deg", "offset23_deg", "offset30_deg",
-                           "settle_us", "gain_mv_per_deg", "load_change_ff"}
+                           "settle_us", "gain_mv_per_deg", "load_change_ff", "fout_freq_mhz",
+                           "fout_edge_ns", "fout_off_mv", "supply_off_ua", "supply_on_ua"}
+    assert float(values["fout_freq_mhz"]) == pytest.approx(7.0, rel=1e-4)
 
 
 def test_post_without_shifted_run_fails(tmp_path):

@@ -90,16 +90,31 @@ def write(path, name_re, name_im, f, values):
 
 
 def test_post_prints_figures(tmp_path, capsys):
-    write(tmp_path / "loopgain.dat", "stage_re", "stage_im", F, stage(F))
+    write(tmp_path / "loopgain_rotating.dat", "stage_re", "stage_im", F, stage(F))
+    # the even run has half the gain: its in-phase figure must come from it
+    write(tmp_path / "loopgain_even.dat", "stage_re", "stage_im", F, stage(F, gain=1.0))
     write(tmp_path / "node.dat", "load_re", "load_im", F, 1 / 5000 + 2j * np.pi * F * 12.9e-12)
     assert loopgain_post.main(["--dir", str(tmp_path)]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    rotating = loopgain.mode_gains(F, stage(F))
+    even = loopgain.mode_gains(F, stage(F, gain=1.0))
+    assert float(out["quad_gain"]) == pytest.approx(rotating["quad_gain"], rel=1e-4)
+    assert float(out["inphase_gain"]) == pytest.approx(even["inphase_gain"], rel=1e-4)
+    assert float(out["inphase_gain"]) == pytest.approx(rotating["inphase_gain"] / 2, rel=1e-3)
     assert float(out["node_pf"]) == pytest.approx(12.9, rel=1e-3)
     # 33 uH with 12.9 pF
     assert float(out["lc_freq_mhz"]) == pytest.approx(7.714, rel=1e-3)
 
 
 def test_post_fails_on_missing_file(tmp_path, capsys):
-    write(tmp_path / "loopgain.dat", "stage_re", "stage_im", F, stage(F))
+    write(tmp_path / "loopgain_rotating.dat", "stage_re", "stage_im", F, stage(F))
+    write(tmp_path / "loopgain_even.dat", "stage_re", "stage_im", F, stage(F))
     assert loopgain_post.main(["--dir", str(tmp_path)]) == 1
     assert "node.dat" in capsys.readouterr().err
+
+
+def test_post_fails_without_the_even_run(tmp_path, capsys):
+    write(tmp_path / "loopgain_rotating.dat", "stage_re", "stage_im", F, stage(F))
+    write(tmp_path / "node.dat", "load_re", "load_im", F, 1 / 5000 + 2j * np.pi * F * 12.9e-12)
+    assert loopgain_post.main(["--dir", str(tmp_path)]) == 1
+    assert "loopgain_even.dat" in capsys.readouterr().err

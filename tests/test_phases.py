@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from tools.phases import correct_order, frequency, spacing_error, spacings, startup_us, swing
+from tools.phases import correct_order, drain_excursion, frequency, spacing_error, spacings, startup_us, swing
 from tools.waves import MeasureError
 
 VDD = 1.2
@@ -145,12 +145,76 @@ def test_startup_needs_enable_edge(synth):
         startup_us(t, ph, np.zeros_like(t), VDD)
 
 
-@pytest.mark.parametrize("lows, highs, expected", [
-    ([0.024, 0.06, 0.036, 0.012], [1.188, 1.14, 1.176, 1.164], (95.0, 5.0)),
-    ([0.012, 0.036, 0.06, 0.024], [1.164, 1.176, 1.14, 1.188], (95.0, 5.0)),
-    ([0.048, 0.012, 0.024, 0.036], [1.188, 1.176, 1.152, 1.164], (96.0, 4.0)),
-    ([0.036, 0.024, 0.012, 0.048], [1.164, 1.152, 1.176, 1.188], (96.0, 4.0)),
+@pytest.mark.parametrize("lows, highs, expected_low, expected_high", [
+    ([0.024, 0.06, 0.036, 0.012], [1.188, 1.14, 1.176, 1.164], [2, 5, 3, 1], [99, 95, 98, 97]),
+    ([0.012, 0.036, 0.06, 0.024], [1.164, 1.176, 1.14, 1.188], [1, 3, 5, 2], [97, 98, 95, 99]),
+    ([-0.024, 0.012, -0.06, 0.0], [1.26, 1.2, 1.32, 1.236], [-2, 1, -5, 0], [105, 100, 110, 103]),
 ])
-def test_swing_picks_worst_phase(synth, lows, highs, expected):
+def test_swing_of_each_phase_in_order(synth, lows, highs, expected_low, expected_high):
     t, ph = synth.ring(lows=lows, highs=highs)
-    assert swing(t, ph, VDD, 20) == pytest.approx(expected, abs=1e-9)
+    high, low = swing(t, ph, VDD, 20)
+    assert high == pytest.approx(expected_high, abs=1e-9)
+    assert low == pytest.approx(expected_low, abs=1e-9)
+
+
+@pytest.mark.parametrize("switch, expected", [(9.5, (100, 0)), (12.0, (97.5, 2.5))])
+def test_swing_is_the_mean_of_the_last_20_cycles(synth, switch, expected):
+    # half swing until the switch; the window starts at the tenth ph0 edge
+    t, ph = synth.ring(cycles=30.5, envelope=lambda t: np.where(t < switch * PERIOD, 0.5, 1.0))
+    high, low = swing(t, ph, VDD, 20)
+    assert high == pytest.approx([expected[0]] * 4, abs=1e-9)
+    assert low == pytest.approx([expected[1]] * 4, abs=1e-9)
+
+
+def test_swing_needs_four_phases(synth):
+    t, ph = synth.ring()
+    with pytest.raises(ValueError, match="four phases"):
+        swing(t, ph[:3], VDD, 20)
+
+
+def drains(synth, t, lows, highs):
+    return [synth.trapezoid(t, FREQ, 90 * k + 45, low, high) for k, (low, high) in enumerate(zip(lows, highs))]
+
+
+@pytest.mark.parametrize("lows, highs, expected", [
+    ([-0.05, 0.0, -0.2, 0.1], [1.35, 1.2, 1.25, 1.0], (200, 150, 200)),
+    ([-0.2, 0.1, -0.05, 0.0], [1.25, 1.0, 1.35, 1.2], (200, 150, 200)),
+    ([0.0, -0.03, 0.1, 0.05], [1.2, 1.3, 1.1, 1.24], (100, 100, 30)),
+    ([0.05, 0.1, -0.03, 0.0], [1.24, 1.1, 1.3, 1.2], (100, 100, 30)),
+])
+def test_drain_excursion_past_both_rails(synth, lows, highs, expected):
+    t, ph = synth.ring()
+    figures = drain_excursion(t, ph[0], drains(synth, t, lows, highs), VDD, 20)
+    assert list(figures) == ["drv_excursion_mv", "drv_over_mv", "drv_under_mv"]
+    assert list(figures.values()) == pytest.approx(expected, abs=1e-6)
+
+
+def test_drain_excursion_within_rails_is_zero(synth):
+    t, ph = synth.ring()
+    figures = drain_excursion(t, ph[0], drains(synth, t, [0.02] * 4, [1.15] * 4), VDD, 20)
+    assert list(figures.values()) == [0, 0, 0]
+
+
+@pytest.mark.parametrize("cycle, expected", [(5, 0), (15, 500)])
+def test_drain_excursion_looks_at_last_20_cycles(synth, cycle, expected):
+    t, ph = synth.ring(cycles=30.5)
+    drv = drains(synth, t, [0.0] * 4, [VDD] * 4)
+    spike = (t > (cycle + 0.3) * PERIOD) & (t < (cycle + 0.4) * PERIOD)
+    drv[3] = np.where(spike, VDD + 0.5, drv[3])
+    figures = drain_excursion(t, ph[0], drv, VDD, 20)
+    assert figures["drv_over_mv"] == pytest.approx(expected, abs=1e-6)
+    assert figures["drv_under_mv"] == 0
+
+
+def test_drain_excursion_rejects_missing_or_garbled(synth):
+    t, ph = synth.ring()
+    drv = drains(synth, t, [0.0] * 4, [VDD] * 4)
+    with pytest.raises(ValueError, match="four drains"):
+        drain_excursion(t, ph[0], drv[:3], VDD, 20)
+    with pytest.raises(ValueError, match="length"):
+        drain_excursion(t, ph[0], [v[:-5] for v in drv], VDD, 20)
+    drv[1] = np.where(t > 2e-6, np.nan, drv[1])
+    with pytest.raises(ValueError, match="not finite"):
+        drain_excursion(t, ph[0], drv, VDD, 20)
+    with pytest.raises(MeasureError, match="whole cycles"):
+        drain_excursion(t, np.zeros_like(t), drains(synth, t, [0.0] * 4, [VDD] * 4), VDD, 20)

@@ -14,27 +14,40 @@ ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
 PERIOD = 1 / 7e6
 T_EN, T_ON = 0.5e-6, 21 * PERIOD
-NAMES = ["correct_order", "startup_us", "freq_mhz", "spacing_err_deg", "swing_high_pct",
-         "swing_low_pct", "eff_pct", "power_uw"]
+NAMES = (["correct_order", "startup_us", "freq_mhz", "spacing_err_deg"] + ["swing_high_pct"] * 4
+         + ["swing_low_pct"] * 4 + ["eff_pct", "power_uw", "drv_excursion_mv", "drv_over_mv", "drv_under_mv"])
+HEADER = ["time", "v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(drv0)", "v(drv1)", "v(drv2)", "v(drv3)",
+          "v(en)", "i(vdd)", "i(vmid)"]
+LOWS = [-0.036, 0.036, 0.0, -0.06]
+HIGHS = [1.236, 1.164, 1.2, 1.26]
+# drv1 peaks 80 mV over vdd, drv3 dips 120 mV under vss
+DRAIN_LOWS = [0.0, 0.05, 0.0, -0.12]
+DRAIN_HIGHS = [1.2, 1.28, 1.15, 1.2]
 
 
-def write_ring(synth, path, lags=(0, 90, 180, 270)):
-    t, ph = synth.ring(cycles=50.5, lags=lags,
+def write_ring(synth, path, lags=(0, 90, 180, 270), header=HEADER):
+    t, ph = synth.ring(cycles=50.5, lags=lags, lows=LOWS, highs=HIGHS,
                        envelope=lambda t: np.select([t < T_EN, t < T_ON], [0.0, 0.5], 1.0))
     columns = {f"v(ph{k})": v for k, v in enumerate(ph)}
+    columns.update({f"v(drv{k})": synth.trapezoid(t, 7e6, 90 * k + 45, low, high)
+                    for k, (low, high) in enumerate(zip(DRAIN_LOWS, DRAIN_HIGHS))})
     columns.update({
         "time": t,
         "v(en)": np.clip((t - T_EN) / 20e-9 + 0.5, 0, 1) * VDD,
         "i(vdd)": np.full_like(t, -400e-6 / VDD),
         "i(vmid)": np.full_like(t, 5e-6),
     })
-    return synth.write_table(path, columns)
+    return synth.write_table(path, columns, header)
 
 
 def run(argv, capsys):
     code = ring_post.main(argv)
     out, err = capsys.readouterr()
-    return code, dict(line.split(" = ") for line in out.splitlines()), out, err
+    pairs = [line.split(" = ") for line in out.splitlines()]
+    figures = {}
+    for name, text in pairs:
+        figures.setdefault(name, []).append(text)
+    return code, {name: texts[0] if len(texts) == 1 else texts for name, texts in figures.items()}, out, err
 
 
 def test_figures_of_synthetic_ring(synth, tmp_path, capsys):
@@ -42,26 +55,37 @@ def test_figures_of_synthetic_ring(synth, tmp_path, capsys):
     code, figures, out, _ = run(["--file", str(path), "--vdd", "1.2"], capsys)
     assert code == 0
     assert [line.split(" = ")[0] for line in out.splitlines()] == NAMES
-    value = {name: float(text) for name, text in figures.items()}
-    load = 4 * 0.36 * (1 - 0.4 / 3) / 5000
+    value = {name: float(text) for name, text in figures.items() if isinstance(text, str)}
+    load = sum((high - low) ** 2 / 4 for low, high in zip(LOWS, HIGHS)) * (1 - 0.4 / 3) / 5000
     assert figures["correct_order"] == "1"
     assert value["startup_us"] == pytest.approx((T_ON - T_EN) * 1e6, abs=2e-3)
     assert value["freq_mhz"] == pytest.approx(7.0, rel=1e-6)
     assert value["spacing_err_deg"] == pytest.approx(0, abs=1e-6)
-    assert value["swing_high_pct"] == pytest.approx(100)
-    assert value["swing_low_pct"] == pytest.approx(0, abs=1e-9)
+    assert [float(text) for text in figures["swing_high_pct"]] == pytest.approx([103, 97, 100, 105], abs=1e-4)
+    assert [float(text) for text in figures["swing_low_pct"]] == pytest.approx([-3, 3, 0, -5], abs=1e-4)
     assert value["eff_pct"] == pytest.approx(100 * load / 400e-6, rel=1e-3)
     assert value["power_uw"] == pytest.approx(400, rel=1e-6)
+    assert value["drv_excursion_mv"] == pytest.approx(120, abs=1e-3)
+    assert value["drv_over_mv"] == pytest.approx(80, abs=1e-3)
+    assert value["drv_under_mv"] == pytest.approx(120, abs=1e-3)
 
 
 def test_environment_and_only(synth, tmp_path, capsys, monkeypatch):
     write_ring(synth, tmp_path / "ring.dat")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
-    code, figures, _, _ = run([], capsys)
-    assert code == 0 and list(figures) == NAMES
+    code, _, out, _ = run([], capsys)
+    assert code == 0 and [line.split(" = ")[0] for line in out.splitlines()] == NAMES
     code, _, out, _ = run(["--only", "correct_order"], capsys)
     assert code == 0 and out == "correct_order = 1\n"
+
+
+def test_only_order_needs_no_drains(synth, tmp_path, capsys):
+    path = write_ring(synth, tmp_path / "ring.dat", header=HEADER[:5] + HEADER[9:])
+    code, _, out, _ = run(["--file", str(path), "--vdd", "1.2", "--only", "correct_order"], capsys)
+    assert code == 0 and out == "correct_order = 1\n"
+    code, _, out, err = run(["--file", str(path), "--vdd", "1.2"], capsys)
+    assert code != 0 and out == "" and "no column v(drv0), v(drv1), v(drv2), v(drv3)" in err
 
 
 def test_r_load_option(synth, tmp_path, capsys):
@@ -80,12 +104,17 @@ def test_reverse_ring_prints_order_only(synth, tmp_path, capsys):
 @pytest.mark.parametrize("argv, message", [
     (["--vdd", "1.2"], "no --file and no SIGNOFF_DIR"),
     (["--file", "absent.dat", "--vdd", "1.2"], "no such file"),
-    (["--file", "{cases}/missing_column.dat", "--vdd", "1.2"], r"no column v(ph2)"),
-    (["--file", "{cases}/short_row.dat", "--vdd", "1.2"], "7 fields"),
-    (["--file", "{cases}/non_numeric.dat", "--vdd", "1.2"], "not a number"),
-    (["--file", "{cases}/nan.dat", "--vdd", "1.2"], "is nan"),
-    (["--file", "{cases}/time_backwards.dat", "--vdd", "1.2"], "does not increase"),
-    (["--file", "{cases}/empty.dat", "--vdd", "1.2"], "empty file"),
+    (["--file", "{cases}/drains_missing_column.dat", "--vdd", "1.2"], "no column v(drv2)"),
+    (["--file", "{cases}/missing_column.dat", "--vdd", "1.2"], "no column v(ph2), v(drv0)"),
+    (["--file", "{cases}/drains_short_row.dat", "--vdd", "1.2"], "11 fields"),
+    (["--file", "{cases}/drains_non_numeric.dat", "--vdd", "1.2"], "not a number"),
+    (["--file", "{cases}/drains_nan.dat", "--vdd", "1.2"], "is nan"),
+    (["--file", "{cases}/drains_time_backwards.dat", "--vdd", "1.2"], "does not increase"),
+    (["--file", "{cases}/drains_empty.dat", "--vdd", "1.2"], "empty file"),
+    (["--file", "{cases}/drains_header_only.dat", "--vdd", "1.2"], "0 data rows"),
+    (["--file", "{cases}/missing_column.dat", "--vdd", "1.2", "--only", "correct_order"], "no column v(ph2)"),
+    (["--file", "{cases}/short_row.dat", "--vdd", "1.2", "--only", "correct_order"], "7 fields"),
+    (["--file", "{cases}/nan.dat", "--vdd", "1.2", "--only", "correct_order"], "is nan"),
     (["--file", "{cases}/nan.dat"], "no --vdd and no SIGNOFF_VDD"),
     (["--file", "{cases}/nan.dat", "--vdd", "one"], "vdd is not a number"),
     (["--file", "{cases}/nan.dat", "--vdd", "-1"], "vdd must be positive"),
@@ -101,8 +130,9 @@ def test_input_errors_exit_nonzero(argv, message, cases, capsys, monkeypatch):
 def test_short_record_exits_nonzero(synth, tmp_path, capsys):
     t, ph = synth.ring(cycles=50.5)
     columns = {f"v(ph{k})": v for k, v in enumerate(ph)}
+    columns.update({f"v(drv{k})": v for k, v in enumerate(ph)})
     columns.update({"time": t, "v(en)": np.full_like(t, VDD), "i(vdd)": -np.ones_like(t), "i(vmid)": 0 * t})
-    path = synth.write_table(tmp_path / "ring.dat", columns)
+    path = synth.write_table(tmp_path / "ring.dat", columns, HEADER)
     code, _, _, err = run(["--file", str(path), "--vdd", "1.2"], capsys)
     assert code != 0 and "en is already above" in err
 

@@ -52,3 +52,47 @@ def test_spacings_from_detector():
     assert trim_bench.spacings_from_detector(2 * d) == pytest.approx([92, 88, 91, 89])
     with pytest.raises(trim_bench.BenchError):
         trim_bench.spacings_from_detector(np.array([0.6, 0.6, 0.0, 0.6]))
+
+
+def started_ring(synth, lows, highs):
+    t_en, t_on = 0.5e-6, 21 / 7e6
+    t, ph = synth.ring(cycles=50.5, lows=lows, highs=highs,
+                       envelope=lambda t: np.select([t < t_en, t < t_on], [0.0, 0.5], 1.0))
+    data = {name: v for name, v in zip(trim_bench.PHASES, ph)}
+    data.update({
+        "time": t,
+        "v(en)": np.clip((t - t_en) / 20e-9 + 0.5, 0, 1) * 1.2,
+        "i(vdd)": np.full_like(t, -400e-6 / 1.2),
+        "i(vmid)": np.full_like(t, 5e-6),
+    })
+    return data
+
+
+@pytest.mark.parametrize("lows, highs", [
+    ([-0.036, 0.036, 0.0, -0.06], [1.236, 1.164, 1.2, 1.26]),
+    ([-0.06, 0.0, 0.036, -0.036], [1.26, 1.2, 1.164, 1.236]),
+])
+def test_swing_printed_for_each_phase(synth, capsys, monkeypatch, lows, highs):
+    figures = trim_bench.ring_figures(started_ring(synth, lows, highs), 1.2)
+    figures["missed"] = 0
+    monkeypatch.setattr(trim_bench, "run", lambda environment: (["codes: 1000 1000 1000 1000"], figures))
+    assert trim_bench.main() == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "codes: 1000 1000 1000 1000"
+    printed = [line.split(" = ") for line in lines[1:]]
+    names = [name for name, _ in printed]
+    assert names.count("swing_high_pct") == 4 and names.count("swing_low_pct") == 4
+    for name in ("freq_mhz", "spacing_err_deg", "eff_pct", "power_uw", "startup_us", "missed"):
+        assert names.count(name) == 1
+    high = [float(value) for name, value in printed if name == "swing_high_pct"]
+    low = [float(value) for name, value in printed if name == "swing_low_pct"]
+    assert high == pytest.approx([100 * value / 1.2 for value in highs], abs=1e-4)
+    assert low == pytest.approx([100 * value / 1.2 for value in lows], abs=1e-4)
+    assert dict(printed)["missed"] == "0"
+
+
+def test_ring_figures_fail_out_of_order(synth):
+    data = started_ring(synth, None, None)
+    data["v(ph1)"], data["v(ph3)"] = data["v(ph3)"], data["v(ph1)"]
+    with pytest.raises(trim_bench.BenchError, match="not in the order"):
+        trim_bench.ring_figures(data, 1.2)

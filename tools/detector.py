@@ -3,7 +3,8 @@ import math
 import numpy as np
 
 CHANNELS = ("det01", "det12", "det23", "det30")
-COLUMNS = ("time", "v(det_en)", "v(ph0)", "ph0_current") + tuple(f"v({name})" for name in CHANNELS)
+SHIFT_COLUMNS = ("time", "v(det_en)", "v(ph0)", "ph0_current") + tuple(f"v({name})" for name in CHANNELS)
+COLUMNS = SHIFT_COLUMNS + ("v(fout)", "supply_current")
 SHIFT_DEG = 10.0
 BAND_DEG = 0.1
 FINAL_PERIODS = 7
@@ -142,6 +143,47 @@ def load_change(table):
     return abs(on - off)
 
 
+def frequency_output(table):
+    time = table["time"]
+    fout = table["v(fout)"]
+    start = enable_time(time, table["v(det_en)"])
+    supply = float(table["v(det_en)"][-1])
+    before = time < start
+    if not np.any(before):
+        raise DetectorError("no samples before det_en rises")
+    # counted after the slicers have had a microsecond to start
+    after = time >= start + 1e-6
+    low, high = 0.1 * supply, 0.9 * supply
+    rises = crossings(time[after], fout[after], 0.5 * supply, rising=True)
+    if len(rises) < 3:
+        raise DetectorError("fout has fewer than three rising edges after det_en")
+    frequency = (len(rises) - 1) / (rises[-1] - rises[0])
+    window = time[after]
+    edges = []
+    for rising in (True, False):
+        first = crossings(window, fout[after], low if rising else high, rising)
+        second = crossings(window, fout[after], high if rising else low, rising)
+        for edge in first:
+            later = second[second > edge]
+            if len(later):
+                edges.append(later[0] - edge)
+    if not edges or max(edges) > 0.25 / frequency:
+        raise DetectorError("fout edges do not swing from 10% to 90% of vdd within a quarter period")
+    return {"fout_freq_mhz": frequency * 1e-6, "fout_edge_ns": max(edges) * 1e9,
+            "fout_off_mv": float(np.max(np.abs(fout[before]))) * 1e3}
+
+
+def supply_currents(table, period):
+    time = table["time"]
+    current = table["supply_current"]
+    start = enable_time(time, table["v(det_en)"])
+    # whole periods, so the charge that the phases couple in cancels, ended
+    # before the enable edge
+    off = window_mean(time, current, start - 2 * period - 20e-9, start - 20e-9)
+    on = window_mean(time, current, time[-1] - FINAL_PERIODS * period, time[-1])
+    return {"supply_off_ua": float(off) * 1e6, "supply_on_ua": float(on) * 1e6}
+
+
 def figures(table, shifted=None):
     period = period_of(table["time"], table["v(ph0)"])
     final = final_readings(table, period)
@@ -155,6 +197,8 @@ def figures(table, shifted=None):
         moved = final_readings(shifted, period_of(shifted["time"], shifted["v(ph0)"]))
         result["gain_mv_per_deg"] = 1e3 * (moved["det01"] - final["det01"]) / SHIFT_DEG
     result["load_change_ff"] = load_change(table) * 1e15
+    result.update(frequency_output(table))
+    result.update(supply_currents(table, period))
     for name, value in result.items():
         if not math.isfinite(value):
             raise DetectorError(f"{name} is not finite")

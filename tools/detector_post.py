@@ -3,14 +3,14 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tools.detector import DetectorError, figures, read_table
+from tools.detector import SHIFT_COLUMNS, DetectorError, figures, read_table
 
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         table = read_table(os.path.join(folder, "detector.dat"))
-        shifted = read_table(os.path.join(folder, "detector_shift.dat"))
+        shifted = read_table(os.path.join(folder, "detector_shift.dat"), SHIFT_COLUMNS)
         values = figures(table, shifted)
     except DetectorError as error:
         print(f"detector_post: {error}", file=sys.stderr)

@@ -41,10 +41,11 @@ def phase_crossings(f, h, target_deg):
     return result
 
 
-def mode_gains(f, h):
+def mode_gains(f, h, modes=tuple(MODES)):
     """Worst gain of each mode: the smallest for the wanted one, the largest otherwise."""
     figures = {}
-    for mode, target in MODES.items():
+    for mode in modes:
+        target = MODES[mode]
         hits = phase_crossings(f, h, target)
         if not hits:
             raise MeasureError(f"arg H never reaches {target:g} degrees between {f[0]:g} and {f[-1]:g} Hz")

@@ -11,9 +11,15 @@ import numpy as np
 
 from tools import loopgain, waves
 
-def figures(ring, node, inductor):
-    f = ring["frequency"]
-    result = loopgain.mode_gains(f, ring["stage_re"] + 1j * ring["stage_im"])
+# the rotating modes need the opposite stage driven in antiphase, the
+# in-phase and two-phase modes in phase
+ROTATING = ("quad", "reverse")
+EVEN = ("inphase", "antiphase")
+
+
+def figures(rotating, even, node, inductor):
+    result = loopgain.mode_gains(rotating["frequency"], rotating["stage_re"] + 1j * rotating["stage_im"], ROTATING)
+    result.update(loopgain.mode_gains(even["frequency"], even["stage_re"] + 1j * even["stage_im"], EVEN))
     load = node["load_re"] + 1j * node["load_im"]
     c = loopgain.capacitance_at(node["frequency"], load, result["quad_freq_mhz"] * 1e6)
     result["node_pf"] = c * 1e12
@@ -30,9 +36,12 @@ def main(argv=None):
         folder = args.dir or os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise ValueError("no --dir and no SIGNOFF_DIR")
-        ring = waves.load(Path(folder) / "loopgain.dat", ["stage_re", "stage_im"], scale="frequency")
-        node = waves.load(Path(folder) / "node.dat", ["load_re", "load_im"], scale="frequency")
-        result = figures(ring, node, args.inductor)
+        rotating, even, node = (
+            waves.load(Path(folder) / name, columns, scale="frequency")
+            for name, columns in (("loopgain_rotating.dat", ["stage_re", "stage_im"]),
+                                  ("loopgain_even.dat", ["stage_re", "stage_im"]),
+                                  ("node.dat", ["load_re", "load_im"])))
+        result = figures(rotating, even, node, args.inductor)
     except ValueError as error:
         print(f"loopgain_post: {error}", file=sys.stderr)
         return 1

@@ -67,7 +67,7 @@ def deck(folder, corner):
         "rlo lo 0 1k",
         "xcore en drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3",
         "+ " + trim_bench.bits(CODES) + " vdd 0 " + " ".join(SUPPLIES.values()) + " hyaquad_core",
-        "xdetector ph0 ph1 ph2 ph3 lo det01 det12 det23 det30 vdd 0 hyaquad_detector",
+        "xdetector ph0 ph1 ph2 ph3 lo det01 det12 det23 det30 fout vdd 0 hyaquad_detector",
         "xwires drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3 0 hyaquad_wires",
     ]
     lines += [f"xboard{k} drv{k} ph{k} mid hyaquad_board" for k in range(4)]

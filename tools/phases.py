@@ -122,10 +122,28 @@ def startup_us(t, phases, en, vdd, cycles=10):
 
 
 def swing(t, phases, vdd, cycles=20):
+    """Mean high and low level of each phase in % of vdd, in the order ph0..ph3."""
     t, stack = _inputs(t, phases)
     table = _cycle_table(t, stack, vdd / 2, last_edges(t, stack[0], vdd, cycles))
     if np.isnan(table.high).any():
         raise MeasureError("a ph0 cycle holds no time point")
-    high_pct = 100 * table.high.mean(axis=1).min() / vdd
-    low_pct = 100 * table.low.mean(axis=1).max() / vdd
-    return float(high_pct), float(low_pct)
+    high_pct = 100 * table.high.mean(axis=1) / vdd
+    low_pct = 100 * table.low.mean(axis=1) / vdd
+    return [float(value) for value in high_pct], [float(value) for value in low_pct]
+
+
+def drain_excursion(t, ph0, drains, vdd, cycles=20):
+    """How far the drains go past vdd and below vss over the last whole cycles, in mV, never negative."""
+    t = np.asarray(t, dtype=float)
+    if len(drains) != 4:
+        raise ValueError(f"need four drains, got {len(drains)}")
+    stack = np.vstack([np.asarray(v, dtype=float) for v in drains])
+    if t.ndim != 1 or stack.shape[1] != t.size:
+        raise ValueError(f"drains of length {stack.shape[1]} against {t.size} time points")
+    if not np.all(np.isfinite(stack)):
+        raise ValueError("a drain holds a value that is not finite")
+    edges = last_edges(t, ph0, vdd, cycles)
+    inside = (t >= edges[0]) & (t <= edges[-1])
+    over = 1000 * max(stack[:, inside].max() - vdd, 0.0)
+    under = 1000 * max(-stack[:, inside].min(), 0.0)
+    return {"drv_excursion_mv": max(over, under), "drv_over_mv": over, "drv_under_mv": under}

@@ -10,7 +10,8 @@ if __package__ in (None, ""):
 from tools import phases, power, waves
 
 PHASES = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)"]
-COLUMNS = PHASES + ["v(en)", "i(vdd)", "i(vmid)"]
+DRAINS = ["v(drv0)", "v(drv1)", "v(drv2)", "v(drv3)"]
+COLUMNS = PHASES + DRAINS + ["v(en)", "i(vdd)", "i(vmid)"]
 CYCLES = 20
 
 
@@ -24,14 +25,20 @@ def figures(data, vdd, r_load=5000.0, vmid=None, only=None):
     spacing = phases.spacings(t, ph, vdd, CYCLES)
     high, low = phases.swing(t, ph, vdd, CYCLES)
     power_figures = power.efficiency(t, ph, data["i(vdd)"], data["i(vmid)"], vdd, vmid, r_load, CYCLES)
+    drains = phases.drain_excursion(t, ph[0], [data[name] for name in DRAINS], vdd, CYCLES)
     result += [
         ("startup_us", phases.startup_us(t, ph, data["v(en)"], vdd)),
         ("freq_mhz", phases.frequency(t, ph[0], vdd, CYCLES) / 1e6),
         ("spacing_err_deg", phases.spacing_error(spacing)),
-        ("swing_high_pct", high),
-        ("swing_low_pct", low),
+    ]
+    result += [("swing_high_pct", value) for value in high]
+    result += [("swing_low_pct", value) for value in low]
+    result += [
         ("eff_pct", power_figures["eff_pct"]),
         ("power_uw", power_figures["power_uw"]),
+        ("drv_excursion_mv", drains["drv_excursion_mv"]),
+        ("drv_over_mv", drains["drv_over_mv"]),
+        ("drv_under_mv", drains["drv_under_mv"]),
     ]
     return result
 

@@ -95,15 +95,16 @@ def deck(header_path, netlist_path, codes, detector_on, values, data_path):
         f"vdet det_s 0 {'{vdd}' if detector_on else '0'}",
         "rdet det_s det_en 1k",
         "cdet det_en 0 0.5p",
+        "cfout fout 0 10.5p",
         "vhi hi_s 0 {vdd}",
         "rhi hi_s hi 1k",
         "rlo lo 0 1k",
         f"xdut en det_en {bits(codes)}",
-        "+ drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3 det01 det12 det23 det30 vdd 0 hyaquad",
+        "+ drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3 det01 det12 det23 det30 fout vdd 0 hyaquad",
     ]
     for k, value in enumerate(values):
         lines.append(f"xboard{k} drv{k} ph{k} mid hyaquad_board lind={value:.6e}")
-    saved = PHASES + ["v(en)", "i(vdd)", "i(vmid)"] + (DETECTORS if detector_on else [])
+    saved = PHASES + ["v(en)", "i(vdd)", "i(vmid)"] + (DETECTORS + ["v(fout)"] if detector_on else [])
     lines += [
         ".save " + " ".join(saved),
         f".tran 2n {STOP_US}u",
@@ -189,14 +190,15 @@ def run(environment):
     # characterisation at code 1000, detector on
     columns = PHASES + ["v(en)", "i(vdd)", "i(vmid)"]
     text = deck(trimmed_header, netlist, MIDDLE, True, values, "characterise.dat")
-    data = simulate(folder, "characterise", text, columns + DETECTORS)
+    data = simulate(folder, "characterise", text, columns + DETECTORS + ["v(fout)"])
     t = data["time"]
     ph = [data[name] for name in PHASES]
     if not phases.correct_order(t, ph, TRIM_VDD, CYCLES):
         raise BenchError("characterisation run is not in the order ph0, ph1, ph2, ph3")
     before = phases.spacings(t, ph, TRIM_VDD, CYCLES)
     detected = spacings_from_detector(readings(data, TRIM_VDD))
-    freq = phases.frequency(t, ph[0], TRIM_VDD, CYCLES)
+    # the tester's counter on fout, loaded as on the tester
+    freq = phases.frequency(t, data["v(fout)"], TRIM_VDD, CYCLES)
     measured = [detected[0], detected[1], detected[2], freq]
     answer = trim.solve(matrix, measured, F_TARGET, MIDDLE)
 
@@ -240,8 +242,10 @@ def main():
         return 1
     for note in notes:
         print(note)
+    # swing figures hold one value for each phase, ph0 first
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for item in np.atleast_1d(value):
+            print(f"{name} = {item:.6g}")
     return 0
 
 
