@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RING := build/signoff/hyaquad.sim.ring/spec/ring/tt
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,ff_hot_high_wcs,ss_cold_high
 
-.PHONY: all sim sweep losses crossings study test pytest signoff clean
+.PHONY: all sim sweep losses crossings held study test pytest signoff clean
 
 all: test
 
@@ -24,6 +24,10 @@ losses:
 # shortest benches at the crossings of the supply, temperature and passive ranges
 crossings:
 	signoff sim study/crossings.toml loopgain bias detector ring --corner $(CROSSINGS) --out build/crossings
+
+# every mismatch sample's landed codes held at 1.08 V, -20 C and at 1.32 V, 85 C
+held:
+	signoff sim signoff/hyaquad.toml trim -D held=--held-extremes --corner tt --out build/held | tee doc/held.txt
 
 # three-level drain on ideal switches, a study outside the IP (writes doc/study.txt)
 STUDY := python3 study/three_level.py

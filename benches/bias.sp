@@ -7,7 +7,7 @@ vbias_supply vdd_bias 0 {vdd}
 * en pin through its pad
 ven en_s 0 pwl(0 0 0.5u 0 0.505u {vdd})
 ren en_s en 1k
-cen en 0 0.5p
+cen en 0 2p
 
 xdut en vbn vbp vdd_bias 0 hyaquad_bias
 

@@ -11,7 +11,7 @@ vmid mid 0 {vdd/2}
 * pins through a source resistance, with their pads
 ven en_s 0 pwl(0 0 1u 0 1.005u {vdd})
 ren en_s en 1k
-cen en 0 0.5p
+cen en 0 2p
 vdet det_s 0 0
 rdet det_s det_en 1k
 cdet det_en 0 0.5p

@@ -25,12 +25,13 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        vbn or vbp from hyaquad_bias (rhigh reference, 1/10 replicas).
      - trim bench eff_pct at every corner; ring bench idle_ua; loss split
        (make losses)
-     - The rest current is set by design (rppd reference), and idle current
-       with en low is 0.01 uA at tt and 0.87 uA at fast_hot (ring). The
-       drivers still lose 149 uW at tt and 189 uW at fast_hot (channel,
-       crossover and drain switching together, loss split below).
-       Efficiency misses at every corner: 47.0% (tt), 51.1% (slow_cold),
-       43.9% (fast_hot) (trim). Open, in signoff/pending.
+     - The rest current is set by a constant-gm reference on rppd (bias
+       bench: 43 uA at tt, 29 uA at slow_cold, 65 uA at fast_hot). Idle
+       current with en low is 0.10 uA at tt and 3.1 uA at fast_hot (ring,
+       leakage). The drivers still lose 151 uW at tt and 188 uW at
+       fast_hot (loss split below). Efficiency at code 1000 is 47.0% (tt),
+       49.2% (slow_cold), 45.1% (fast_hot) (ring). Open, in
+       signoff/pending.
    * - 2
      - Two-phase mode: the coupling high-pass gives a stage gain of 3 to 4 at
        0.5 to 2 MHz, which no single-stage filter removes.
@@ -39,9 +40,10 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        cap from drv[k+2] stays in reserve.
      - ring_two_phase at every corner; loopgain antiphase_gain
      - The ring started in the two-phase pattern ends in the correct order at
-       tt, slow_cold and fast_hot. antiphase_gain is 4.7 at 0.83 MHz (tt),
-       3.8 (slow_cold) and 5.4 (fast_hot), so the mode is suppressed by
-       competition alone. The mode-selective cap was not needed.
+       tt, slow_cold and fast_hot (ring_two_phase). antiphase_gain is 4.28 at
+       0.91 MHz (tt), 3.78 (slow_cold) and 4.65 (fast_hot) (loopgain), so the
+       mode is suppressed by competition alone. The mode-selective cap was
+       tried for the in-phase mode and raised it (doc/failures).
    * - 3
      - A common preset is a pure in-phase kick, and a symmetric ring stays at
        rest in a noiseless transient.
@@ -51,8 +53,7 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        the gates are biased (see doc/failures).
      - ring bench at every corner, no bench kick
      - Correct order from en at all three corners. Start-up is 1.10 us (tt),
-       5.87 us (slow_cold) and 0.66 us (fast_hot) (trim). At slow_cold the
-       kick decays and the ring grows from what is left.
+       1.71 us (slow_cold) and 0.66 us (fast_hot) (ring).
    * - 4
      - The trim could not see the frequency: the readings add to 2 vdd.
      - high
@@ -79,8 +80,9 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
      - 0.3 us sections, the second at ten times the impedance, with the pad
        counted in the second capacitor.
      - detector bench at every corner; load_change_ff
-     - settle_us 3.19 (tt), 3.77 (slow_cold), 2.66 (fast_hot); ph load
-       changes by 1.9 fF between det_en high and low.
+     - With buffered outputs into a tester load of 30 pF and 1 MOhm,
+       settle_us is 2.78 (tt), 3.28 (slow_cold), 2.29 (fast_hot); the ph load
+       changes by 1.9 fF between det_en high and low (detector).
    * - 7
      - Losses budgeted from a sine current; a diode-like clamp drops a
        threshold.
@@ -98,16 +100,20 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
      - Each nmos is held on for about 1 us by an RC of kit devices, then
        turned off slowly through its bias resistor.
      - ring_shutdown at every corner
-     - drv_excursion_mv is 22 (tt), 28 (slow_cold) and 84 (fast_hot).
+     - drv_excursion_mv is 22 (tt), 33 (slow_cold) and 229 (fast_hot)
+       (ring_shutdown). The fast_hot figure rose from 84 mV with the
+       constant-gm bias, whose rest current there is higher.
    * - 9
      - Loop-gain convention and the in-phase mode.
      - high
      - quad_gain read where the output leads by 90 degrees, in-phase and
        reverse reported; gate pole.
      - loopgain at every corner
-     - quad_gain 2.22 at 7.8 MHz (tt), 1.68 (slow_cold, a miss), 2.79
-       (fast_hot). inphase_gain 0.95 (tt), 0.57 (slow_cold), 1.27 (fast_hot,
-       a miss). Open.
+     - With stages 0 and 2 both in the bench, driven in antiphase for the
+       rotating modes and in phase for the even ones: quad_gain 2.01 at
+       7.8 MHz (tt), 1.69 (slow_cold, a miss), 2.38 (fast_hot);
+       inphase_gain 0.87 (tt), 0.59 (slow_cold), 1.12 (fast_hot, a miss).
+       Open.
 
 Loss split
 ----------
@@ -116,35 +122,54 @@ From ``make losses`` (tools/loss_split.py, output in doc/losses.txt), one ring
 transient at each corner on the schematic, with the drivers, clamps and bias on
 supplies of their own, the tt trim code 1001 on every bank and the detector
 off. The clamps return more to their supply than they draw, so their loss is
-what reaches the phases beyond the load, less what returns.
+what reaches the phases beyond the load, less what returns. The first column
+of each corner is the first cut, the second the present circuit (constant-gm
+bias, buffered detector). The drain is still two-level, so the split barely
+moves; the detector line at fast_hot is the leakage of its output drivers.
 
 .. list-table::
    :header-rows: 1
 
    * - uW
-     - tt (7.00 MHz)
-     - fast_hot (7.19 MHz)
+     - tt, first cut
+     - tt, now (7.03 MHz)
+     - fast_hot, first cut
+     - fast_hot, now (7.22 MHz)
    * - load
      - 319
+     - 318
      - 354
+     - 353
    * - inductor series resistance
      - 55
+     - 55
      - 64
+     - 63
    * - drivers: channel, crossover and drain switching
      - 149
+     - 151
      - 189
+     - 188
    * - clamps and junctions at the phases
      - 147
+     - 146
      - 165
+     - 163
    * - bias reference
      - 8
+     - 9
      - 17
+     - 16
    * - leakage, detector off, banks and timing
      - 0.0
+     - 0.2
      - 0.4
+     - 5.9
    * - total / efficiency
      - 678 / 47.0%
+     - 679 / 46.8%
      - 788 / 44.9%
+     - 790 / 44.7%
 
 Attempts on efficiency and DC power
 -----------------------------------
@@ -234,7 +259,59 @@ leaves about 0.7 mA peak in each inductor where a rail-to-rail phase needs
 clamp. Reaching 60% needs a lower drain fundamental rather than better clamps,
 for example a three-level drain: a switch between drv[k] and drv[k+2], whose
 inductor currents are opposite, closed near the phase peaks, with the main
-drivers conducting over a narrower angle. That has not been tried yet.
+drivers conducting over a narrower angle.
+
+The three-level drain was then studied on ideal switches (``make study``,
+study/three_level.py, figures in doc/study.txt; a study, not the IP). Each line
+is one transient of the four stages with 33 uH inductors of Q = 30, switches
+of 30 Ohm, a freewheel switch of 50 Ohm and clamps of 50 Ohm at the rails,
+started by quadrature currents for the first microsecond.
+
+.. list-table::
+   :header-rows: 1
+
+   * - window (study)
+     - inductors
+     - spacings (degrees)
+     - efficiency
+   * - ph[k+1] 0.25 V above mid-rail and ph[k] within 0.2 V of it, class-AB
+       path off once the windows run
+     - equal
+     - 77.8, 102.2, 77.8, 102.2
+     - 63.6%
+   * - same
+     - +3, -3, +1, -2%
+     - 38.4, 141.4, 38.7, 141.5
+     - 67.2%
+   * - same, class-AB path left on (60 uA peak, which loses 110 uW into the
+       drains at mid-rail; not counted in the efficiency)
+     - equal
+     - 90.0 each
+     - 73.0%
+   * - same, class-AB path left on
+     - +3, -3, +1, -2%
+     - 38.9, 141.0, 39.3, 140.9
+     - 76.9%
+   * - the peak of ph[k+1] alone (0.5 V above mid-rail)
+     - +3, -3, +1, -2%
+     - 88.2, 91.0, 89.7, 91.1
+     - 27.7%
+   * - starts past the peak of ph[k+1], ends as ph[k] leaves a 0.4 V band
+     - +3, -3, +1, -2%
+     - not in order (the slope of a clamped top chatters)
+     - not measured
+
+The three-level drive does what the plan expects of it: rail-to-rail phases at
+the LC resonance with about 64% on ideal switches. A window centred on the
+stage's own phase leaves the phase between the pairs (0, 2) and (1, 3) unset,
+though, because ph[k+1] sits at its peak at that instant and enters only to
+second order, and a class-AB path strong enough to hold it costs more than the
+drive saves. A window centred on ph[k+1] holds the spacing but widens with the
+amplitude, so the clamps set the swing. No kit-device version was built, and
+the drain stays two-level (doc/failures/three-level-pairs-unlocked.md). The
+next candidate is a window that starts at a ring-timed edge (a slicer of
+ph[k+1] into a slow RC, whose crossing of its own mean falls at the peak of
+ph[k+1] whatever the RC corner) and ends as ph[k] leaves its band.
 
 Attempts on the loop-gain rows
 ------------------------------
@@ -260,6 +337,232 @@ rest current meets both rows.
        (a bench variant with an ideal inverter, not kept)
      - not run
      - 1.31
-   * - 20 MHz pole, rppd reference and clamp gates at the rails (kept)
+   * - 20 MHz pole, rppd reference and clamp gates at the rails
      - 1.68
      - 1.27
+   * - constant-gm reference on rppd, stage at 43 uA at tt, stages 0 and 2
+       both in the bench (kept)
+     - 1.69
+     - 1.12
+   * - same with replicas giving 2.5 times the current
+     - 3.05
+     - 1.65
+   * - constant-gm, cross-coupling cap of 13.5 fF from drv[k+2] into both
+       gates
+     - 1.79
+     - 1.31
+   * - constant-gm, no gate pole (4.4 kOhm), cross-coupling 0.25 fF or 13.5 fF
+     - 1.42 / 1.34 (at 11.6 MHz)
+     - 0.81 / 0.83
+
+The constant-gm reference narrowed the spread of the quadrature gain from
+1.66 to 1.41 times between slow_cold and fast_hot (bias bench: gm 1.44 /
+1.86 / 2.38 mS), but the in-phase gain at fast_hot stays near 0.47 of the
+quadrature gain there, so a quadrature gain of 2 at slow_cold still puts it
+near 1.33. The cross-coupling cap of the plan damps the drain resonance only
+where the drain load is resistive. With the 20 MHz gate pole the in-phase mode
+sits near 20 MHz, where the load is inductive, and the cap raised it. Without
+the pole the quadrature point moves to 11.6 MHz and its gain falls.
+
+
+Review of the first cut
+-----------------------
+
+Findings from reading the landed first cut, with the test that covers each.
+R5 (a bank of scaled squares) comes with the drawn bank.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 22 16 26
+
+   * - #
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Test or run
+     - What it shows now
+   * - R1
+     - Phases beyond the rails: flat tops at 118% and -20% of vdd at tt.
+     - high
+     - Lock restored to within 5% of both rails; clamps that switch at the
+       rails.
+     - swing_high and swing_low for every phase at every corner (trim, and
+       ring)
+     - 117.9 / 122.3 / 114.1% and -19.5 / -23.6 / -17.5% (ring at code
+       1000, tt / slow_cold / fast_hot). Open, in signoff/pending.
+   * - R2
+     - A two-level drain puts 0.76 V of fundamental into a tank gain near
+       2.9.
+     - high
+     - Three-level drain.
+     - efficiency at every corner; loss split before and after
+     - Studied on ideal switches; not built, because the window of the plan
+       leaves the two pairs unlocked (attempts above). Efficiency 47.0 /
+       49.2 / 45.1% at code 1000 (ring). Open.
+   * - R3
+     - In-phase ratio near 0.45 and a rest current that spreads 1.7 times.
+     - high
+     - Constant-gm reference; cross-coupling at the drains.
+     - loopgain at every corner
+     - Constant-gm built (spread of the quadrature gain 1.41 times);
+       cross-coupling tried and left out. loop_gain 1.69 at slow_cold,
+       inphase_mode 1.12 at fast_hot. Open.
+   * - R4
+     - The frequency at code 1000 spreads 7% over process; fast_hot asks for
+       codes 16 and 17.
+     - high
+     - A ring that follows the LC resonance.
+     - ring freq_mhz at each process; trim missed at every corner
+     - 6.71 / 7.06 / 7.25 MHz at code 1000 (ring), against LC resonances of
+       7.51 / 7.58 / 7.65 MHz (loopgain). The ratio still moves with the
+       drive, because the drain is two-level. Open, in signoff/pending
+       (trim-range).
+   * - R6
+     - "V(i1,c) voltage is greater than specified by vmax" on the rppd
+       filter resistors.
+     - low
+     - None needed. res_rppd sets no vmax, so the model's default of
+       9.9e9 V applies; the warning comes from a solver iterate before the
+       initial transient solution, never in the transient, and the body
+       terminal is tied to vss.
+     - detector runs' logs
+     - Seen in 6 of 21 detector runs at tt, always before the initial
+       transient solution; the converged operating point holds the filter
+       nodes at a few microvolts.
+   * - R7
+     - A freewheel switch gated from ph[k] closes late after a pulse.
+     - high
+     - Freewheel as the complement of the pulses, gate bootstrapped.
+     - drv_excursion_mv in steady state at every corner
+     - No freewheel is built. The two-level drains go 153 / 133 / 100 mV
+       past the rails in steady state (ring, tt / slow_cold / fast_hot).
+   * - R8
+     - A cap-coupled gate cannot switch a 40 degree pulse.
+     - high
+     - Window from two phases through kit inverters.
+     - conduction angle in the study and at tt
+     - In the study the window of the plan conducts about 30 degrees at
+       full swing and drives the phases rail to rail, but leaves the pairs
+       unlocked. Not built in kit devices.
+   * - R9
+     - In-phase mode near the drain resonance once the gate pole goes.
+     - high
+     - Cross-coupling cap sized for Ab near 0.6 at 32 MHz.
+     - inphase_gain with the cross-coupling in the opened loop
+     - The loopgain bench now holds stages 0 and 2 and their
+       cross-coupling. The cap raised the in-phase gain with the gate pole
+       and left it near 0.83 without it (doc/failures). The gate pole stays.
+   * - R10
+     - A common bias rolled back by amplitude lets the two-phase mode win.
+     - high
+     - Roll back pair by pair from a rotating-only signal.
+     - ring_two_phase at every corner
+     - No roll-back is built, since the drain is two-level.
+       ring_two_phase ends in the correct order at every corner.
+
+Second review of the plan
+-------------------------
+
+Cases found by reading the plan, each checked with the shortest run that
+shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 22 22 24
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+     - What it shows now
+   * - S1
+     - LVS of the leaves alone would pass a core whose script swaps ph1 and
+       ph3 between stages, and the extracted runs would miss the wiring
+       between the cells.
+     - hyaquad_core becomes the drawn cell, with DRC and LVS on the whole
+       core and the ring and trim benches on its extracted netlist.
+     - the configuration of kind analog
+     - Not built yet; the rule stands in the drawn-core row of
+       signoff/pending.
+   * - S2
+     - A counter or probe on a ph pad adds 10 pF to a 13 pF tank and moves
+       the frequency and the spacings it measures.
+     - fout: slicer 0 buffered by kit inverters, enabled by det_en.
+     - detector fout_freq_mhz into 10 pF; the trim bench counts on fout
+       loaded with 10.5 pF
+     - fout reads 7.000 MHz at every corner, with 2.9 / 6.3 / 1.8 ns edges
+       (detector).
+   * - S3
+     - Spacing under mismatch is judged only at 27 C and 1.2 V, so a drift
+       with held codes goes unseen.
+     - ``make held`` holds each landed sample's codes at 1.08 V, -20 C and
+       at 1.32 V, 85 C and takes the worst spacing.
+     - make held (20 samples), outside CI
+     - See the held-codes section below.
+   * - S4
+     - The filter's 330 kOhm output into a tester's 30 pF settles in about
+       50 us.
+     - Single-stage buffer per output into the stated tester load (30 pF
+       in parallel with 1 MOhm).
+     - detector settle_us with the tester load; detector_buffer phase margin
+     - settle_us 2.78 / 3.28 / 2.29 us; phase margin 86.5 / 87.0 / 85.9
+       degrees; offset sigma 0.072 to 0.089 degree (detector,
+       detector_buffer).
+
+Crossings
+---------
+
+The shortest benches were run once outside CI at the crossings of the
+specification's ranges (``make crossings``, study/crossings.toml), on the
+schematic. The trim with all four inductors 3% high at ss and 3% low at ff was
+not run, because the nominal inductors already need codes outside the bank at
+fast_hot; 3% moves the frequency by 1.5%, about 3.4 more codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - quad_gain
+     - inphase_gain
+     - stage gm (mS)
+     - ring order
+     - startup (us)
+     - freq at 1000 (MHz)
+     - efficiency
+   * - ss, -20 C, 1.08 V, res and cap bcs
+     - 1.74
+     - 0.85
+     - 1.68
+     - 1
+     - 0.87
+     - 7.39
+     - 47.9%
+   * - ff, 85 C, 1.08 V, bcs
+     - 2.06
+     - 0.97
+     - 2.07
+     - 1
+     - 0.66
+     - 7.50
+     - 44.0%
+   * - ff, 85 C, 1.32 V, res and cap wcs
+     - 2.26
+     - 0.90
+     - 2.05
+     - 1
+     - 1.30
+     - 6.59
+     - 45.8%
+   * - ss, -20 C, 1.32 V, wcs
+     - 2.04
+     - 0.74
+     - 1.75
+     - 1
+     - 1.68
+     - 6.57
+     - 49.2%
+
+The ring works at every crossing. The loop-gain rows miss at the first
+crossing (1.74) as at slow_cold, and the frequency at code 1000 spreads from
+6.57 to 7.50 MHz across the crossings, since the capacitor corners add to the
+process spread.

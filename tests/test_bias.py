@@ -85,16 +85,16 @@ def test_short_run_fails():
 
 
 def test_missing_file_fails(tmp_path):
-    with pytest.raises(BiasError, match="cannot read"):
+    with pytest.raises(BiasError, match="no such file"):
         read_table(tmp_path / "bias.dat")
 
 
 @pytest.mark.parametrize("name, message", [
-    ("bias_missing_column.dat", "missing column"),
+    ("bias_missing_column.dat", "no column"),
     ("bias_non_numeric.dat", "not a number"),
-    ("bias_nan.dat", "not finite"),
-    ("bias_short_row.dat", "wrong number"),
-    ("empty.dat", "missing column"),
+    ("bias_nan.dat", "is nan"),
+    ("bias_short_row.dat", "fields, header has"),
+    ("empty.dat", "empty file"),
 ])
 def test_garbled_tables_fail(name, message):
     with pytest.raises(BiasError, match=message):

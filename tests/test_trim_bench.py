@@ -75,8 +75,8 @@ def started_ring(synth, lows, highs):
 def test_swing_printed_for_each_phase(synth, capsys, monkeypatch, lows, highs):
     figures = trim_bench.ring_figures(started_ring(synth, lows, highs), 1.2)
     figures["missed"] = 0
-    monkeypatch.setattr(trim_bench, "run", lambda environment: (["codes: 1000 1000 1000 1000"], figures))
-    assert trim_bench.main() == 0
+    monkeypatch.setattr(trim_bench, "run", lambda environment, extremes: (["codes: 1000 1000 1000 1000"], figures))
+    assert trim_bench.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0] == "codes: 1000 1000 1000 1000"
     printed = [line.split(" = ") for line in lines[1:]]
@@ -96,3 +96,12 @@ def test_ring_figures_fail_out_of_order(synth):
     data["v(ph1)"], data["v(ph3)"] = data["v(ph3)"], data["v(ph1)"]
     with pytest.raises(trim_bench.BenchError, match="not in the order"):
         trim_bench.ring_figures(data, 1.2)
+
+
+def test_held_extremes_are_the_specification_ends():
+    assert sorted(trim_bench.EXTREMES) == [(1.08, -20.0), (1.32, 85.0)]
+
+
+def test_unknown_option_fails():
+    with pytest.raises(SystemExit):
+        trim_bench.main(["--held"])

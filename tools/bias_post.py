@@ -6,6 +6,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from tools import waves  # noqa: E402
+
 COLUMNS = ("time", "v(en)", "v(vdd_bias)", "nmos0", "pmos0", "nmos1", "pmos1", "bias_current")
 
 # bench timing: en rises at 0.5 us, stage 0 gates step -5 mV at 1.8 us and +5 mV at 2.4 us
@@ -22,28 +24,9 @@ class BiasError(Exception):
 
 def read_table(path, columns=COLUMNS):
     try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BiasError(f"cannot read {path}: {error.strerror}") from None
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise BiasError(f"{path}: missing column {', '.join(missing)}")
-    if len(rows) < 2:
-        raise BiasError(f"{path}: no data rows")
-    if any(len(row) != len(header) for row in rows):
-        raise BiasError(f"{path}: a row has the wrong number of fields")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError:
-        raise BiasError(f"{path}: a field is not a number") from None
-    if not np.all(np.isfinite(data)):
-        raise BiasError(f"{path}: a field is not finite")
-    table = {name: data[:, header.index(name)] for name in columns}
-    if np.any(np.diff(table["time"]) <= 0):
-        raise BiasError(f"{path}: time does not increase")
-    return table
+        return waves.load(path, [name for name in columns if name != "time"])
+    except waves.WaveError as error:
+        raise BiasError(str(error)) from None
 
 
 def window_mean(time, signal, window):

@@ -61,7 +61,7 @@ def deck(folder, corner):
         "vmid mid 0 {vdd/2}",
         f"ven en_s 0 pwl(0 0 {trim_bench.EN_US}u 0 {trim_bench.EN_US + 0.005}u {{vdd}})",
         "ren en_s en 1k",
-        "cen en 0 0.5p",
+        "cen en 0 2p",
         "vhi hi_s 0 {vdd}",
         "rhi hi_s hi 1k",
         "rlo lo 0 1k",

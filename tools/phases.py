@@ -7,13 +7,13 @@ from .waves import MeasureError, crossings
 Cycles = namedtuple("Cycles", "edges order high low")
 
 
-def _inputs(t, phases):
+def _inputs(t, signals, name="phases"):
     t = np.asarray(t, dtype=float)
-    if len(phases) != 4:
-        raise ValueError(f"need four phases, got {len(phases)}")
-    stack = np.vstack([np.asarray(v, dtype=float) for v in phases])
+    if len(signals) != 4:
+        raise ValueError(f"need four {name}, got {len(signals)}")
+    stack = np.vstack([np.asarray(v, dtype=float) for v in signals])
     if t.ndim != 1 or stack.shape[1] != t.size:
-        raise ValueError(f"phases of length {stack.shape[1]} against {t.size} time points")
+        raise ValueError(f"{name} of length {stack.shape[1]} against {t.size} time points")
     return t, stack
 
 
@@ -134,12 +134,7 @@ def swing(t, phases, vdd, cycles=20):
 
 def drain_excursion(t, ph0, drains, vdd, cycles=20):
     """How far the drains go past vdd and below vss over the last whole cycles, in mV, never negative."""
-    t = np.asarray(t, dtype=float)
-    if len(drains) != 4:
-        raise ValueError(f"need four drains, got {len(drains)}")
-    stack = np.vstack([np.asarray(v, dtype=float) for v in drains])
-    if t.ndim != 1 or stack.shape[1] != t.size:
-        raise ValueError(f"drains of length {stack.shape[1]} against {t.size} time points")
+    t, stack = _inputs(t, drains, "drains")
     if not np.all(np.isfinite(stack)):
         raise ValueError("a drain holds a value that is not finite")
     edges = last_edges(t, ph0, vdd, cycles)

@@ -1,4 +1,5 @@
 """Trim bench: characterise at code 1000, solve the codes, verify and hold"""
+import argparse
 import json
 import os
 import re
@@ -27,6 +28,8 @@ MIDDLE = (8, 8, 8, 8)
 PHASES = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)"]
 DETECTORS = ["v(det01)", "v(det12)", "v(det23)", "v(det30)"]
 LIMITS = {"spacing_deg": 2.0, "f_low": 6.86e6, "f_high": 7.14e6}
+# supply and temperature ends at which landed codes are held again (--held-extremes)
+EXTREMES = ((1.08, -20.0), (1.32, 85.0))
 
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -91,7 +94,7 @@ def deck(header_path, netlist_path, codes, detector_on, values, data_path):
         "vmid mid 0 {vdd/2}",
         f"ven en_s 0 pwl(0 0 {EN_US}u 0 {EN_US + 0.005}u {{vdd}})",
         "ren en_s en 1k",
-        "cen en 0 0.5p",
+        "cen en 0 2p",
         f"vdet det_s 0 {'{vdd}' if detector_on else '0'}",
         "rdet det_s det_en 1k",
         "cdet det_en 0 0.5p",
@@ -173,7 +176,20 @@ def sensitivity():
     return trim.matrix_from_sweep(steps)
 
 
-def run(environment):
+def held_extremes(folder, header_text, netlist, codes, values):
+    """Worst spacing error with the landed codes held at each supply and temperature end."""
+    errors = {}
+    columns = PHASES + ["v(en)", "i(vdd)", "i(vmid)"]
+    for vdd, temp in EXTREMES:
+        name = f"held_{vdd:g}v_{temp:g}c".replace("-", "m").replace(".", "p")
+        header = folder / f"header_{name}.spice"
+        header.write_text(conditions(header_text, temp, vdd))
+        text = deck(header, netlist, codes, False, values, f"{name}.dat")
+        errors[(vdd, temp)] = ring_figures(simulate(folder, name, text, columns), vdd)["spacing_err_deg"]
+    return errors
+
+
+def run(environment, extremes=False):
     folder = Path(environment["SIGNOFF_DIR"])
     header_text = Path(environment["SIGNOFF_HEADER"]).read_text()
     netlist = Path(environment["SIGNOFF_NETLIST"])
@@ -227,6 +243,11 @@ def run(environment):
     if answer.reason:
         notes.append("outside the bank: " + answer.reason)
     figures = dict(held)
+    if extremes:
+        errors = held_extremes(folder, header_text, netlist, answer.codes, values)
+        for (vdd, temp), error in errors.items():
+            notes.append(f"held at {vdd:g} V and {temp:g} C: spacing_err_deg {error:.4g}")
+        figures["spacing_err_deg"] = max([held["spacing_err_deg"], *errors.values()])
     figures["spread_deg"] = phases.spacing_error(before)
     figures["verify_freq_mhz"] = verify["freq_mhz"]
     figures["verify_spacing_err_deg"] = verify["spacing_err_deg"]
@@ -234,9 +255,13 @@ def run(environment):
     return notes, figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="trim_bench.py", description=__doc__, allow_abbrev=False)
+    parser.add_argument("--held-extremes", action="store_true",
+                        help="also hold the landed codes at 1.08 V, -20 C and 1.32 V, 85 C; spacing_err_deg is the worst")
+    args = parser.parse_args(argv)
     try:
-        notes, figures = run(os.environ)
+        notes, figures = run(os.environ, args.held_extremes)
     except (BenchError, ValueError, KeyError, OSError) as error:
         print(f"trim_bench: {error}", file=sys.stderr)
         return 1

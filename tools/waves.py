@@ -40,13 +40,12 @@ def load(path, names, scale="time"):
     except ValueError:
         _raise_bad_row(path, rows, width)
         raise WaveError(f"{path}: unreadable table") from None
-    data = {}
-    for name in wanted:
-        column = table[:, header.index(name.lower())]
-        bad = np.flatnonzero(~np.isfinite(column))
-        if bad.size:
-            raise WaveError(f"{path}: line {rows[bad[0]][0]}: {name} is {column[bad[0]]}")
-        data[name] = column
+    # a garbled row fails even in a column that is not read
+    bad = np.argwhere(~np.isfinite(table))
+    if bad.size:
+        row, column = bad[0]
+        raise WaveError(f"{path}: line {rows[row][0]}: {header[column]} is {table[row, column]}")
+    data = {name: table[:, header.index(name.lower())] for name in wanted}
     step = np.diff(data[scale])
     if np.any(step <= 0):
         row = int(np.flatnonzero(step <= 0)[0]) + 1

@@ -7,7 +7,7 @@ hyaquad is a hard macro on IHP SG13G2 that makes the four-phase trapezoidal powe
           gates: cap_cmim from ph1,          ph0: load, bank, fixed cap,
           rhigh to vbn / vbp                      clamps gated from ph2, pad
  hyaquad_bias -> vbn, vbp        preset and shut-down timing (en)
- ph0..ph3 -> hyaquad_detector -> det01 det12 det23 det30
+ ph0..ph3 -> hyaquad_detector -> det01 det12 det23 det30 (buffered), fout
 ```
 
 The signal travels round the ring against the clock order: stage k drives ph[k] from ph[k+1] with a quarter period of lag, so ph0, ph1, ph2 and ph3 follow each other 90 degrees apart.
@@ -47,10 +47,10 @@ A row marked pending is listed in `signoff/pending` with its figure and reason. 
 | cell | contents |
 |---|---|
 | hyaquad_driver | split-gate pair (20 um / 60 um), coupling caps, gate pole near 20 MHz, bias resistors, gate pull-off and hold switches |
-| hyaquad_bias | rppd reference, 1/10 replicas of the pair, decoupling, enable |
+| hyaquad_bias | constant-gm reference on rppd with its start-up, 1/10 replicas of the pair, decoupling, enable |
 | hyaquad_clamp | nmos and pmos clamps gated from the opposite phase through cap_cmim, gates resting at the rails |
 | hyaquad_bank | binary cap_cmim bank of 150 fF units with bottom-plate switches, and the fixed tuning cap |
-| hyaquad_detector | inverter slicers, XOR gates and two-section rppd/cap_cmim low-pass filters, power-gated by det_en |
+| hyaquad_detector | inverter slicers, XOR gates, two-section rppd/cap_cmim low-pass filters, a single-stage buffer on each output and the fout counter output, power-gated by det_en |
 | hyaquad_core | the ring, the bias, the preset and the shut-down timing |
 | hyaquad | core, detector and estimated wire loads (hyaquad_wires.spice) |
 
@@ -64,7 +64,8 @@ A row marked pending is listed in `signoff/pending` with its figure and reason. 
 | trim0_0 ... trim3_3 | input | bank code of each phase, bit 0 first, mid code 1000 |
 | drv0 ... drv3 | output | drains, to the inductors through pads |
 | ph0 ... ph3 | inout | phase nodes, inductor return pads and the core's power clock |
-| det01, det12, det23, det30 | output | detector readings, about vdd/2 at 90 degrees |
+| det01, det12, det23, det30 | output | detector readings, about vdd/2 at 90 degrees, buffered for a tester load of 30 pF in parallel with 1 MOhm |
+| fout | output | ph0 squared and buffered for the tester's frequency counter (10 pF), low while det_en is low |
 
 ## Verification
 
@@ -72,12 +73,14 @@ The specification asks for no synthesised logic (enable and trim are static pins
 
 | bench | kind | prints |
 |---|---|---|
-| ring | deck, en rising from rest, code 1000 | correct_order, startup_us, freq_mhz, idle_ua, efficiency figures |
+| ring | deck, en rising from rest, code 1000 | correct_order, startup_us, freq_mhz, idle_ua, efficiency figures, swing for each phase, drv_excursion_mv (steady state) |
 | ring_two_phase | deck, started in the two-phase pattern by .ic | correct_order |
 | ring_shutdown | deck, en falling in steady state | drv_excursion_mv, vds_max_v |
-| loopgain | deck, AC, stage 0 alone with its ring loads | quad_gain, reverse_gain, inphase_gain, antiphase_gain with their frequencies, node_pf, lc_freq_mhz |
-| detector | deck, trapezoids from 1.7 kOhm at exactly 90 degrees | offset01_deg ... offset30_deg, settle_us, gain_mv_per_deg, load_change_ff |
-| trim | command (tools/trim_bench.py) | freq_mhz, spacing_err_deg, spread_deg, eff_pct, power_uw, swing_high_pct, swing_low_pct, startup_us, missed |
+| loopgain | deck, AC, stages 0 and 2 with their ring loads, driven in antiphase (rotating modes) and in phase (even modes) | quad_gain, reverse_gain, inphase_gain, antiphase_gain with their frequencies, node_pf, lc_freq_mhz |
+| detector | deck, trapezoids from 1.7 kOhm at exactly 90 degrees, tester loads on the outputs and 10 pF on fout | offset01_deg ... offset30_deg, settle_us, gain_mv_per_deg, load_change_ff, fout_freq_mhz |
+| detector_buffer | deck, AC, one output buffer with the tester load | buffer_pm_deg |
+| bias | deck, en rising, four stage pairs on the lines | bias_start_us, stage_current_ua, stage_gm_ms, bias_power_uw |
+| trim | command (tools/trim_bench.py): characterisation at code 1000 with the detector on and the frequency counted on fout, solved codes, a verifying run, the codes held at the corner | freq_mhz, spacing_err_deg, spread_deg, eff_pct, power_uw, swing_high_pct and swing_low_pct for each phase, startup_us, missed |
 
 The measurement scripts in `tools/` (numpy) have pytest tests in `tests/` on signals with known answers.
 
@@ -100,4 +103,4 @@ make test
 
 A whole CI run (`.ci/run`) took 1306 s on 8 cores.
 
-Other targets: `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`).
+Other targets: `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), and `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP).

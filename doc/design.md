@@ -17,8 +17,29 @@ No E12 value near 40 uH lands 7 MHz at code 1000 with a 10 pF load: 39 uH and 40
 
 ## Trim
 
-The trim bench runs the ring at code 1000 with the detector on, at 27 C and 1.2 V for the corner's process. The three spacings come from the detector readings, s_k = 360 d_k / sum(d), and the frequency from the ph0 waveform. The sensitivity matrix is built from the bank-0 sweep by the ring's rotational symmetry (benches/trim_steps.json, written by `make sweep`). The solver rounds the solution and tries each code one step either way, then a verify run checks the landed code from the waveforms. At slow_cold and fast_hot a third run holds the code at the corner's supply and temperature, and that run gives the corner's figures. A code outside 0000 to 1111 is printed with the solver's answer and counts as a miss.
+The trim bench runs the ring at code 1000 with the detector on, at 27 C and 1.2 V for the corner's process. The three spacings come from the detector readings, s_k = 360 d_k / sum(d), and the frequency from fout, which the tester's counter reads with 10 pF on it. A probe on a ph pad would add its capacitance to the tank it measures, so no ph node is counted. The sensitivity matrix is built from the bank-0 sweep by the ring's rotational symmetry (benches/trim_steps.json, written by `make sweep`). The solver rounds the solution and tries each code one step either way, then a verify run checks the landed code from the waveforms. At slow_cold and fast_hot a third run holds the code at the corner's supply and temperature, and that run gives the corner's figures. A code outside 0000 to 1111 is printed with the solver's answer and counts as a miss.
 
 ## Start-up and shut-down
 
 With en low the bias lines sit at the rails, every gate is pulled off and nothing draws current. When en rises the bias settles in about 0.2 us and the gates follow through their 250 kOhm resistors. About 1 us after en, once the gates are biased, the preset pulls drv0 down and drv2 up for a quarter period. When en falls the pmos gates are pulled off at once, the nmos gates are pulled to vdd for about 1 us so that the tanks ring down into the loads, and a weak switch then turns them off over about 0.5 us.
+
+## Bias
+
+The stages rest at a current set by a constant-gm reference: a beta multiplier of 2 um devices in weak inversion with a ratio of 16 over a 140 kOhm rppd resistor, whose gm follows 1/R. Its current is mirrored into diode-connected 1/10 replicas of the output pair, and the stage gates take vbn and vbp through their 250 kOhm resistors. A kick device, charged while en is low, pulls the core out of its zero-current state when en rises and then draws nothing. The cascode of the wide core device has a gate line of its own, because on vbn the charging of the stage gates starved it at slow_cold (doc/failures).
+
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| stage rest current, nmos | 43 uA | 29 uA | 65 uA | bias, schematic |
+| stage gm, nmos and pmos | 1.86 mS | 1.44 mS | 2.38 mS | bias, schematic |
+| start-up from en | 0.30 us | 0.34 us | 0.27 us | bias, schematic |
+| reference power | 9.1 uW | 5.6 uW | 14.5 uW | bias, schematic |
+
+The gm still spreads 1.65 times, mostly from the rppd corners (1.2 times on their own), so the loop-gain rows stay open (doc/design_review.rst).
+
+## Detector outputs
+
+Each detector output has a single-stage buffer (an nmos pair of 40 um by 2 um into a pmos mirror, 20 uA of tail) whose dominant pole is the tester's 30 pF. The buffer gain of about 0.96 is common to the four outputs and cancels in the spacings. fout is slicer 0 through a NAND with the enable and three inverters; slicers 1 to 3 carry an identical NAND, so that all four see the same load. With det_en low the tails and the bias are off and the pins are pulled low, which leaves leakage only (0.2 uA at tt, 4.4 uA at fast_hot, most of it in the fout driver).
+
+## Three-level drain
+
+The drain is still two-level. A three-level drain, with pulses near 40 degrees and a freewheel switch between drv[k] and drv[k+2], was studied on ideal switches (study/three_level.py, doc/study.txt, a study). It gives about 64% with rail-to-rail phases at the LC resonance, but the window of the plan, centred on the stage's own phase, leaves the phase between the two stage pairs free, and the spacings drift to 38 and 141 degrees with inductors 3% apart. The figures and the next candidate are in doc/design_review.rst.
