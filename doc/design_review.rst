@@ -29,8 +29,8 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        bench: 43 uA at tt, 29 uA at slow_cold, 65 uA at fast_hot). Idle
        current with en low is 0.10 uA at tt and 3.1 uA at fast_hot (ring,
        leakage). The drivers still lose 151 uW at tt and 188 uW at
-       fast_hot (loss split below). Efficiency at code 1000 is 47.0% (tt),
-       49.2% (slow_cold), 45.1% (fast_hot) (ring). Open, in
+       fast_hot (loss split below). Efficiency after trim is 46.6% (tt),
+       50.9% (slow_cold), 43.7% (fast_hot) (trim, CI run). Open, in
        signoff/pending.
    * - 2
      - Two-phase mode: the coupling high-pass gives a stage gain of 3 to 4 at
@@ -60,25 +60,27 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
      - Spacings s_k = 360 d_k / sum(d); frequency from the waveform; three
        spacings and the frequency solved for four codes.
      - trim bench at every corner and 20 samples; tests of the solver
-     - The trim lands every sample at tt: worst spacing error 1.14 degree
-       over 20 samples, missed = 0 in each. At tt the frequency is
-       7.000 MHz. Held at slow_cold and fast_hot it is 6.949 and 7.018 MHz,
-       but at fast_hot the solver asks for codes 16 and 17, outside the bank.
+     - The trim lands every sample at tt: worst spacing error 1.51 degree
+       over 20 samples, missed = 0 in each (trim, CI run, frequency counted
+       on fout). At tt the frequency is 7.000 MHz. Held at slow_cold and
+       fast_hot it is 6.933 and 7.045 MHz, but at fast_hot the solver asks
+       for codes 17 and 18, outside the bank.
    * - 5
      - The large-signal ring runs below the LC resonance.
      - medium
      - Ratio measured, then 33 uH and a 0.8 pF fixed cap chosen; per-LSB steps
        from a large-signal bank sweep.
      - ring freq_mhz; loopgain lc_freq_mhz; make sweep
-     - The ring runs at 7.03 MHz at code 1000 against an LC resonance of
-       7.58 MHz (13.4 pF at ph0), a ratio of 0.93. One LSB of bank 0 moves
-       s01 by -0.40 degree and the frequency by -7.7 kHz. The bank covers
-       the inductor's 3% but not the cap_cmim corners as well.
+     - The ring runs at 7.06 MHz at code 1000 (ring) against an LC
+       resonance of 7.58 MHz (13.4 pF at ph0, loopgain), a ratio of 0.93.
+       One LSB of bank 0 moves s01 by -0.40 degree and the frequency by
+       -7.7 kHz (make sweep, first cut, not rerun). The bank covers the
+       inductor's 3% but not the cap_cmim corners as well.
    * - 6
      - Detector settling: equal sections load each other.
      - medium
-     - 0.3 us sections, the second at ten times the impedance, with the pad
-       counted in the second capacitor.
+     - Sections of 0.24 and 0.3 us, the second at ten times the impedance,
+       and a buffer on each output into the tester load.
      - detector bench at every corner; load_change_ff
      - With buffered outputs into a tester load of 30 pF and 1 MOhm,
        settle_us is 2.78 (tt), 3.28 (slow_cold), 2.29 (fast_hot); the ph load
@@ -101,8 +103,9 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        turned off slowly through its bias resistor.
      - ring_shutdown at every corner
      - drv_excursion_mv is 22 (tt), 33 (slow_cold) and 229 (fast_hot)
-       (ring_shutdown). The fast_hot figure rose from 84 mV with the
-       constant-gm bias, whose rest current there is higher.
+       (ring_shutdown; 31 and 243 mV in the CI run). The fast_hot figure
+       rose from 84 mV with the constant-gm bias, whose rest current there
+       is higher.
    * - 9
      - Loop-gain convention and the in-phase mode.
      - high
@@ -409,13 +412,14 @@ R5 (a bank of scaled squares) comes with the drawn bank.
        inphase_mode 1.12 at fast_hot. Open.
    * - R4
      - The frequency at code 1000 spreads 7% over process; fast_hot asks for
-       codes 16 and 17.
+       codes 16 and 17 (first cut).
      - high
      - A ring that follows the LC resonance.
      - ring freq_mhz at each process; trim missed at every corner
      - 6.71 / 7.06 / 7.25 MHz at code 1000 (ring), against LC resonances of
        7.51 / 7.58 / 7.65 MHz (loopgain). The ratio still moves with the
-       drive, because the drain is two-level. Open, in signoff/pending
+       drive, because the drain is two-level. The trim asks for codes 17
+       and 18 at fast_hot (trim, CI run). Open, in signoff/pending
        (trim-range).
    * - R6
      - "V(i1,c) voltage is greater than specified by vmax" on the rppd
