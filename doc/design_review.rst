@@ -502,7 +502,9 @@ shows it.
      - ``make held`` holds each landed sample's codes at 1.08 V, -20 C and
        at 1.32 V, 85 C and takes the worst spacing.
      - make held (20 samples), outside CI
-     - See the held-codes section below.
+     - Worst 1.70 degree over 20 samples (sample 5 at 1.08 V and -20 C,
+       1.51 degree at 27 C and 1.2 V); no sample moved by more than 0.19
+       degree (make held, doc/held.txt). Not run in CI.
    * - S4
      - The filter's 330 kOhm output into a tester's 30 pF settles in about
        50 us.

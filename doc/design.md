@@ -2,15 +2,15 @@
 
 ## Frequency plan
 
-The first whole-ring transient (40 uH, 10 MHz gate pole) ran at 6.1 MHz, 0.87 of the LC resonance, because the clamped flat tops add dwell and the gate pole adds lag. With the gate pole at 20 MHz the ring runs at 0.93 of the resonance: the ring bench gives 7.03 MHz at code 1000 at tt, and the loopgain bench gives 13.4 pF on ph0 at the quadrature frequency, so the LC resonance with 33 uH is 7.58 MHz (both on the schematic, in the CI run).
+The first whole-ring transient (40 uH, 10 MHz gate pole) ran at 6.1 MHz, 0.87 of the LC resonance, because the clamped flat tops add dwell and the gate pole adds lag. With the gate pole at 20 MHz the ring runs at 0.93 of the resonance: the ring bench gives 7.06 MHz at code 1000 at tt with the constant-gm bias (7.03 MHz with the first bias), and the loopgain bench gives 13.4 pF on ph0 at the quadrature frequency, so the LC resonance with 33 uH is 7.58 MHz (both on the schematic).
 
-No E12 value near 40 uH lands 7 MHz at code 1000 with a 10 pF load: 39 uH and 40 uH would need less capacitance than the node already carries. We use 33 uH and a 1.25 pF fixed cap per phase. Code 1000 then sits 0.4% above 7 MHz and the trim lands on 1001 at tt. One LSB on every bank moves the frequency by about 31 kHz (0.44%), so the eight codes on each side span about 3.5%, more than the inductor's 3%, but not the cap_cmim corners on top of it: at fast_hot the trim asks for codes 16 and 17.
+No E12 value near 40 uH lands 7 MHz at code 1000 with a 10 pF load: 39 uH and 40 uH would need less capacitance than the node already carries. We use 33 uH and a 1.25 pF fixed cap per phase. Code 1000 then sits 0.9% above 7 MHz and the trim lands on 1010 at tt (CI run, counted on fout). One LSB on every bank moves the frequency by about 31 kHz (0.44%), so the eight codes on each side span about 3.5%, more than the inductor's 3%, but not the cap_cmim corners on top of it: at fast_hot the trim asks for codes 17 and 18.
 
 | figure | value | run |
 |---|---|---|
 | inductor | 33 uH, Q = 30 at 7 MHz (48.4 Ohm) | fixture |
 | fixed cap | 1.25 pF per phase | hyaquad_bank |
-| ring frequency at code 1000 | 7.03 MHz | ring, tt, schematic |
+| ring frequency at code 1000 | 7.06 MHz | ring, tt, schematic |
 | LC resonance on ph0 | 7.58 MHz (13.4 pF) | loopgain, tt, schematic |
 | ratio | 0.93 | |
 | bank 0, one LSB | s01 -0.40 deg, s12 +0.14, s23 +0.11, f -7.7 kHz | make sweep, tt, schematic |
