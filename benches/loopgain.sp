@@ -35,8 +35,7 @@ cw_ph2 ph2 0 120f
 xclamp0 ph0 ph2 vdd 0 hyaquad_clamp
 xclamp2 ph2 ph0 vdd 0 hyaquad_clamp
 
-* replicas: the gates of stages 3 and 1, which ph0 and ph2 drive, and the
-* couplings of clamps 1 and 3 to their opposite phases
+* replicas: the gates of stages 3 and 1, which ph0 and ph2 drive
 xstage3 ph0 mid en 0 vbn vbp vdd 0 hyaquad_driver
 xstage1 ph2 mid en 0 vbn vbp vdd 0 hyaquad_driver
 
