@@ -31,7 +31,7 @@ xboard2 drv2 ph2 mid hyaquad_board
 xboard3 drv3 ph3 mid hyaquad_board
 
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(drv0) v(drv1) v(drv2) v(drv3) v(en) i(vdd) i(vmid)
-.tran 2n 14u
+.tran 2n 8u
 
 .control
 set num_threads=1

@@ -311,10 +311,185 @@ though, because ph[k+1] sits at its peak at that instant and enters only to
 second order, and a class-AB path strong enough to hold it costs more than the
 drive saves. A window centred on ph[k+1] holds the spacing but widens with the
 amplitude, so the clamps set the swing. No kit-device version was built, and
-the drain stays two-level (doc/failures/three-level-pairs-unlocked.md). The
-next candidate is a window that starts at a ring-timed edge (a slicer of
-ph[k+1] into a slow RC, whose crossing of its own mean falls at the peak of
-ph[k+1] whatever the RC corner) and ends as ph[k] leaves its band.
+the drain stays two-level (doc/failures/three-level-pairs-unlocked.md).
+
+A ring-timed window does hold the pairs. A slicer of ph[k+1] against ph[k+3]
+drives a slow RC, whose triangle crosses its own mean at the peak of ph[k+1],
+and the window is a band around that crossing (``make study``, timing
+``integrator``, a study on ideal switches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - window (study, inductors +3, -3, +1, -2%)
+     - spacings (degrees)
+     - swing high (%)
+     - efficiency
+   * - 30 degrees
+     - 86.8, 92.9, 87.2, 93.1
+     - 99.8 to 100.2
+     - 69.2%
+   * - 30 degrees, RC 20% low
+     - 86.4, 93.3, 86.9, 93.4
+     - 90.7 to 93.0
+     - 67.1%
+   * - 30 degrees, RC 25% high
+     - 87.6, 91.7, 88.1, 92.6
+     - 100.6 to 100.7
+     - 59.3%
+   * - 40 degrees
+     - 87.8, 91.4, 88.5, 92.3
+     - 100.7 to 100.8
+     - 56.7%
+
+The spacings stay within about 3 degrees of 90 before trim, and the freewheel
+is needed (without it the ring loses its order). The amplitude follows the
+window's angle, and the angle follows the RC.
+
+Three-level drive on kit devices (a trial)
+------------------------------------------
+
+The ring-timed window was then drawn in kit devices as a trial, kept out of
+the IP as study/three_level_kit/drive.patch (``make trial`` applies it to a
+copy and runs the ring benches there, doc/three_level_kit.txt). One block
+serves each stage pair: long-channel slicers of ph[k+1] and ph[k+3], two RC
+integrators with resistive offset copies, two nmos-pair comparators that open
+and close the window on the same output edge, gate logic that fires the
+switches of drv[k] and drv[k+2] only while the two slicers disagree, and a
+10 um freewheel nmos whose gate is lifted above vdd through 0.5 pF. The
+stage's class-AB pair stays as the start-up path and is cut off at its source
+once the pulses run. Each line is a ring transient on the schematic at code
+1000. K1 to K3 ran a copy of the ring deck at tt with the start-up path cut off
+earlier, measured over 1 to 1.5 us of steady state; K4 on are the ring bench
+itself through ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trial
+     - corner
+     - frequency
+     - low / high level over the four phases (% of vdd)
+     - efficiency
+   * - K1: comparators on 2 uA, the window opened on one output edge and
+       closed on the other (55 degrees, centred 7.5 ns late)
+     - tt
+     - 6.85 MHz
+     - -9 / 108
+     - 59.3%
+   * - K2: both on the rising edge, 4 uA, window 32 / 36 / 40 degrees
+     - tt
+     - 6.98 to 6.89 MHz
+     - 1 / 99, -4 / 103, -6 / 106
+     - 54.4 / 56.6 / 58.6%
+   * - K2 with 8 uA comparators, 32 / 36 degrees
+     - tt
+     - 7.16 / 7.11 MHz
+     - -1 / 101, -4 / 104
+     - 51.8 / 54.1%
+   * - K3: 3 uA, 300 kOhm and 0.7 pF integrators, 32 / 36 / 40 degrees
+     - tt
+     - 6.62 to 6.65 MHz
+     - -1 / 101, -4 / 103, -6 / 105
+     - 55.5 / 58.2 / 59.1%
+   * - K4: K3 at 36 degrees, start-up path cut 2 us after en
+     - tt
+     - 6.67 MHz
+     - -3.2 to -2.7 / 102.8 to 103.4
+     - 58.1%
+   * - K4
+     - slow_cold
+     - not settled
+     - not measured
+     - not measured
+   * - K4
+     - fast_hot
+     - 7.27 MHz
+     - 4.3 to 4.8 / 97.8 to 98.2
+     - 43.4%
+   * - K5: triangles lifted to two thirds of vdd, run gated by rotation
+       (the patch as kept)
+     - tt
+     - 6.80 MHz
+     - -5.1 to -3.7 / 103.7 to 105.0
+     - 56.2%
+   * - K5
+     - slow_cold
+     - 6.23 MHz
+     - -11.8 to -5.9 / 105.3 to 110.8
+     - 61.5%
+   * - K5
+     - fast_hot
+     - 7.41 MHz
+     - 3.0 to 3.3 / 98.9 to 99.0
+     - 40.3%
+   * - K6: K5 with rppd integrators, longer slicers, clamps 4 um / 12 um
+     - tt
+     - 6.68 MHz
+     - -0.1 to 2.3 / 98.6 to 100.8
+     - 54.2%
+   * - K6
+     - slow_cold / fast_hot
+     - wrong order / stopped (timestep)
+     - not measured
+     - not measured
+   * - K7: K5 with comparators on 6 uA
+     - tt
+     - 6.95 MHz
+     - -5.8 to -5.4 / 105.1 to 105.6
+     - 53.6%
+   * - K7
+     - fast_hot
+     - 7.50 MHz
+     - 2.3 to 2.4 / 99.5 to 99.5
+     - 38.9%
+   * - K8: K5 with the integrator's cap halved and the offsets doubled,
+       for more lead
+     - tt
+     - 7.11 MHz
+     - -7.7 to -7.6 / 107.1 to 107.2
+     - 57.2%
+   * - K8
+     - fast_hot
+     - 7.78 MHz
+     - 0.0 to 0.7 / 100.6 to 101.2
+     - 44.0%
+   * - K7 and K8
+     - slow_cold
+     - stopped (timestep too small)
+     - not measured
+     - not measured
+
+K7 and K8 ran the ring bench of the sources before its shortening to 8 us
+(14 us).
+
+With supplies split at K2 (36 degrees, tt), the pulse blocks' own logic drew
+41.6 uW, the clamps 10.9 uW and the bias 9.1 uW, and the rest of the 238 uW
+(drain switches, drain edges, inductors and the load) 176 uW. At fast_hot
+(K4) the logic drew 84 uW and the clamps 60 uW, because the narrower window
+leaves the phases short of the rails, where the clamps drive them. Other
+rows of the trial (K5, ``make trial``): ring_two_phase ends in the correct
+order at all three corners (K4 stopped at tt,
+doc/failures/pulse-run-before-rotation.md), ring_shutdown gives 23.7 and
+17.2 mV at tt and slow_cold and stops with "timestep too small" at fast_hot,
+and the loopgain bench with the source switches in the start-up path
+gives 1.89 / 1.60 / 2.21 and in-phase 0.82 / 0.55 / 1.07 (tt / slow_cold /
+fast_hot). One ring transient takes about 48 s of CPU per simulated
+microsecond once the pulses run, eight times the two-level ring, because
+every window edge passes through about ten gates.
+
+The three-level drive lifts efficiency at tt from 47% to 56 to 59% with the
+phases within the rails, and the ring-timed window holds the pairs. It was not
+put into the IP, because two things move with the corner
+(doc/failures/pulse-window-spread.md): the window's angle follows the
+integrator's absolute RC, so the phases overshoot at slow_cold and stop short
+at fast_hot, and the comparators' delay sets the frequency, which spreads 17%
+at code 1000 against 6.6% of bank range, so the frequency and trim rows that
+the two-level ring meets today would be lost. Efficiency at fast_hot (40 to
+43%) is no better than the two-level ring's. The next step is a window whose
+angle follows the phase amplitude (the offset taken from the phases' peak
+rather than from vdd) and comparators whose delay is a small fixed share of
+the period.
 
 Attempts on the loop-gain rows
 ------------------------------
@@ -399,9 +574,11 @@ R5 (a bank of scaled squares) comes with the drawn bank.
      - high
      - Three-level drain.
      - efficiency at every corner; loss split before and after
-     - Studied on ideal switches; not built, because the window of the plan
-       leaves the two pairs unlocked (attempts above). Efficiency 47.0 /
-       49.2 / 45.1% at code 1000 (ring). Open.
+     - The window of the plan leaves the two pairs unlocked (study). A
+       ring-timed window built as a kit-device trial gives 56.2 / 61.5 /
+       40.3% at code 1000 (K5, ring) but is not in the IP (attempts above).
+       The IP's two-level ring gives 47.0 / 49.2 / 45.1% at code 1000
+       (ring). Open.
    * - R3
      - In-phase ratio near 0.45 and a rest current that spreads 1.7 times.
      - high
@@ -438,8 +615,12 @@ R5 (a bank of scaled squares) comes with the drawn bank.
      - high
      - Freewheel as the complement of the pulses, gate bootstrapped.
      - drv_excursion_mv in steady state at every corner
-     - No freewheel is built. The two-level drains go 153 / 133 / 100 mV
-       past the rails in steady state (ring, tt / slow_cold / fast_hot).
+     - In the IP no freewheel is built, and the two-level drains go 156 /
+       168 / 100 mV past the rails in steady state (ring, tt / slow_cold /
+       fast_hot). In the kit-device trial (K5) the drains stay within the
+       rails at tt and fast_hot (0 mV) and go 329 mV past them at
+       slow_cold, where the late comparators let a pulse overlap the
+       freewheel's release.
    * - R8
      - A cap-coupled gate cannot switch a 40 degree pulse.
      - high
@@ -447,7 +628,10 @@ R5 (a bank of scaled squares) comes with the drawn bank.
      - conduction angle in the study and at tt
      - In the study the window of the plan conducts about 30 degrees at
        full swing and drives the phases rail to rail, but leaves the pairs
-       unlocked. Not built in kit devices.
+       unlocked. The kit-device trial drives its own switches (8 um nmos,
+       24 um pmos, about 100 Ohm) from gate logic, and its window measured
+       14 ns (35 degrees) at tt, 10.4 ns (26 degrees) at fast_hot and up to
+       29 ns at slow_cold before the comparator fix (K2 to K4).
    * - R9
      - In-phase mode near the drain resonance once the gate pole goes.
      - high
@@ -461,8 +645,11 @@ R5 (a bank of scaled squares) comes with the drawn bank.
      - high
      - Roll back pair by pair from a rotating-only signal.
      - ring_two_phase at every corner
-     - No roll-back is built, since the drain is two-level.
-       ring_two_phase ends in the correct order at every corner.
+     - The IP has no roll-back, since the drain is two-level, and
+       ring_two_phase ends in the correct order at every corner. The
+       kit-device trial rolls back only while both pairs rotate (an AOI of
+       each pair's slicers), and ends the two-phase start in the correct
+       order at tt (K5).
 
 Second review of the plan
 -------------------------

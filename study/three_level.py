@@ -24,14 +24,33 @@ def deck(args, out):
         # switching drive armed after the rotating start
         f"varm arm 0 pwl(0 0 {args.arm_us}u 0 {args.arm_us + 0.01}u 1)",
     ]
+    # integrator: a slicer of ph[k+1] against ph[k+3] into a slow RC, whose triangle
+    # crosses its own mean at the peak of ph[k+1]; the window is a band around that crossing
+    period = 1 / 7e6
+    depth = args.theta / 360 * period * vdd / (4 * args.tau * 1e-9)
     for k in range(4):
         n1, n2 = (k + 1) % 4, (k + 2) % 4
+        n3 = (k + 3) % 4
+        if args.timing == "integrator":
+            tau = args.tau * 1e-9 * args.tau_error
+            lines += [
+                f"bsq{k} sq{k} 0 v={vdd}*u(v(ph{n1})-v(ph{n3}))",
+                f"rtri{k} sq{k} tri{k} 100k", f"ctri{k} tri{k} 0 {tau / 1e5}",
+                f"rmean{k} tri{k} mean{k} 1meg", f"cmean{k} mean{k} 0 {10 * tau / 1e5}",
+                f".ic v(tri{k})={mid} v(mean{k})={mid}",
+            ]
         lind = 33e-6 * (1 + args.mismatch[k])
         # self-timed: ph[k] near mid-rail while ph[k+1] is high; ring-timed: the peak of ph[k+1] alone
         # split: starts past the peak of ph[k+1] (its slope, which a slicer and a slow
         # RC give in a circuit) and ends when ph[k] leaves the band
         band = {"self": f"u({args.b}-abs(v(ph{k})-{mid}))", "ring": "1",
-                "split": f"u({args.b}-abs(v(ph{k})-{mid}))*u(v(late{n1})-v(ph{n1}))"}[args.timing]
+                "split": f"u({args.b}-abs(v(ph{k})-{mid}))*u(v(late{n1})-v(ph{n1}))",
+                "integrator": f"u({depth}-abs(v(tri{k})-v(mean{k})))"}[args.timing]
+        # which half of ph[k+1] the window belongs to
+        if args.timing == "integrator":
+            high, low = f"u(v(ph{n1})-v(ph{n3}))", f"u(v(ph{n3})-v(ph{n1}))"
+        else:
+            high, low = f"u(v(ph{n1})-{mid + args.a})", f"u({mid - args.a}-v(ph{n1}))"
         lines += [
             # board and phase node
             f"l{k} drv{k} x{k} {lind}",
@@ -42,8 +61,8 @@ def deck(args, out):
             f"cnode{k} ph{k} 0 {args.cnode}p",
             f"cdrv{k} drv{k} 0 {args.cdrain}p",
             # windows and output switches
-            f"bwn{k} wn{k}r 0 v=u(v(ph{n1})-{mid + args.a})*{band}*v(arm)",
-            f"bwp{k} wp{k}r 0 v=u({mid - args.a}-v(ph{n1}))*{band}*v(arm)",
+            f"bwn{k} wn{k}r 0 v={high}*{band}*v(arm)",
+            f"bwp{k} wp{k}r 0 v={low}*{band}*v(arm)",
             f"rwn{k} wn{k}r wn{k} 1k", f"cwn{k} wn{k} 0 0.3p",
             f"rwp{k} wp{k}r wp{k} 1k", f"cwp{k} wp{k} 0 0.3p",
             f"sn{k} drv{k} lo{k} wn{k} 0 sw", f"rn{k} lo{k} 0 {args.ron}",
@@ -110,9 +129,12 @@ def analyse(path, vdd, gm, imax, rollback, cycles=20):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--timing", choices=["self", "ring", "split"], default="self")
+    parser.add_argument("--timing", choices=["self", "ring", "split", "integrator"], default="self")
     parser.add_argument("--a", type=float, default=0.25, help="window threshold on ph[k+1] from mid-rail, V")
     parser.add_argument("--b", type=float, default=0.2, help="band of ph[k] around mid-rail, V")
+    parser.add_argument("--theta", type=float, default=35, help="integrator window, degrees")
+    parser.add_argument("--tau", type=float, default=300, help="integrator time constant, ns")
+    parser.add_argument("--tau-error", type=float, default=1.0, help="integrator RC over its nominal value")
     parser.add_argument("--ron", type=float, default=30)
     parser.add_argument("--rfw", type=float, default=50)
     parser.add_argument("--rclamp", type=float, default=50)

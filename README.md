@@ -41,7 +41,7 @@ Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clon
 | detector_settle (tester load) | at most 4 us | 2.78 | 3.28 | 2.29 | detector | met |
 | model_frequency | at most 1% | | | | model | pending, no model yet |
 
-The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows, which now bound both sides, miss at every corner. At slow_cold and fast_hot the trim bench holds the code found at 27 C and 1.2 V for that process. At fast_hot the solver asks for codes 17 and 18, outside the bank, so the bank is clipped at 1111 and the run prints missed = 1 (codes: 1010 at tt, 0001 to 0010 at slow_cold). The trim range covers the inductor's 3% but not the capacitor corners as well. A three-level drain was studied on ideal switches and not built (doc/design_review.rst).
+The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows, which now bound both sides, miss at every corner. At slow_cold and fast_hot the trim bench holds the code found at 27 C and 1.2 V for that process. At fast_hot the solver asks for codes 17 and 18, outside the bank, so the bank is clipped at 1111 and the run prints missed = 1 (codes: 1010 at tt, 0001 to 0010 at slow_cold). The trim range covers the inductor's 3% but not the capacitor corners as well. A three-level drive, timed by the ring, was studied on ideal switches and then built on kit devices as a trial outside the IP: 56 to 58% at tt with the phases within the rails, but its frequency at code 1000 spreads 17% over the corners and its phases overshoot at slow_cold, so it is not in the IP yet (doc/design.md, doc/design_review.rst).
 
 A row marked pending is listed in `signoff/pending` with its figure and reason. `doc/design_review.rst` holds the review findings, the loss split and the attempts on each missed row, and `doc/design.md` the frequency plan and trim.
 
@@ -106,4 +106,4 @@ make test
 
 A whole CI run (`.ci/run`) took 1895 s on 8 cores.
 
-Other targets: `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), and `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP).
+Other targets: `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` applies the kit-device trial of the three-level drive (`study/three_level_kit/drive.patch`) to a copy of the sources and runs the ring, two-phase, shut-down and loop-gain benches there (`doc/three_level_kit.txt`).
