@@ -691,7 +691,9 @@ shows it.
      - make held (20 samples), outside CI
      - Worst 1.70 degree over 20 samples (sample 5 at 1.08 V and -20 C,
        1.51 degree at 27 C and 1.2 V); no sample moved by more than 0.19
-       degree (make held, doc/held.txt). Not run in CI.
+       degree (make held, doc/held.txt, 14 us transients). Not run in CI. The CI
+       trim bench, now on 8 us transients, reads 1.78 degree for sample 5
+       at 27 C and 1.2 V.
    * - S4
      - The filter's 330 kOhm output into a tester's 30 pF settles in about
        50 us.

@@ -20,28 +20,28 @@ Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clon
 |---|---|---|---|---|---|---|
 | function_typical, function (correct order from en) | at least 1 | 1 | 1 | 1 | ring | met |
 | function_two_phase (own row) | at least 1 | 1 | 1 | 1 | ring_two_phase | met |
-| shutdown_excursion (own row) | at most 300 mV | 22 | 31 | 243 | ring_shutdown | met |
+| shutdown_excursion (own row) | at most 300 mV | 145 | 29 | 141 | ring_shutdown | met |
 | bias_startup (own row) | at most 1 us | 0.30 | 0.34 | 0.27 | bias | met |
 | detector_buffer_phase_margin (own row) | at least 45 deg | 86.5 | 87.0 | 85.9 | detector_buffer | met |
 | detector_fout_frequency (own row) | 6.99 to 7.01 MHz | 7.000 | 7.000 | 7.000 | detector | met |
 | loop_gain | at least 2 | 2.01 | 1.69 | 2.38 | loopgain | pending |
 | inphase_mode | at most 1 | 0.87 | 0.59 | 1.12 | loopgain | pending |
-| efficiency | at least 60% | 46.6 | 50.9 | 43.7 | trim | pending |
-| efficiency_stretch | at least 70% at tt | 46.6 | | | trim | stretch, missed |
-| frequency | 6.86 to 7.14 MHz | 7.000 | 6.933 | 7.045 | trim | met |
-| spacing | at most 2 deg | 0.04 | 0.44 | 0.03 | trim | met |
-| spacing_mismatch (20 samples at tt) | at most 2 deg | worst 1.51 | | | trim | met |
+| efficiency | at least 60% | 46.5 | 50.5 | 43.7 | trim | pending |
+| efficiency_stretch | at least 70% at tt | 46.5 | | | trim | stretch, missed |
+| frequency | 6.86 to 7.14 MHz | 7.004 | 6.958 | 7.045 | trim | met |
+| spacing | at most 2 deg | 0.05 | 0.57 | 0.03 | trim | met |
+| spacing_mismatch (20 samples at tt) | at most 2 deg | worst 1.78 | | | trim | met |
 | trim_landed (20 samples at tt) | at most 0 | 0 in every sample | | | trim | met |
-| spread_before_trim (20 samples at tt) | at most 2 deg | worst 2.65 | | | trim | stretch, missed |
+| spread_before_trim (20 samples at tt) | at most 2 deg | worst 2.63 | | | trim | stretch, missed |
 | swing_high (each phase) | 95 to 105% | 118.0 | 121.8 | 114.5 | trim | pending |
-| swing_low (each phase) | -5 to 5% | -19.7 | -23.1 | -18.1 | trim | pending |
+| swing_low (each phase) | -5 to 5% | -19.7 | -23.2 | -18.1 | trim | pending |
 | startup | at most 10 us | 1.10 | 1.71 | 0.66 | trim | met |
 | dc_power | at most 630 uW at tt | 683 | | | trim | pending |
 | detector_offset_01 ... _30 (sigma, 20 samples at tt) | at most 0.5 deg | 0.072, 0.088, 0.089, 0.088 | | | detector | met |
 | detector_settle (tester load) | at most 4 us | 2.78 | 3.28 | 2.29 | detector | met |
 | model_frequency | at most 1% | | | | model | pending, no model yet |
 
-The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows, which now bound both sides, miss at every corner. At slow_cold and fast_hot the trim bench holds the code found at 27 C and 1.2 V for that process. At fast_hot the solver asks for codes 17 and 18, outside the bank, so the bank is clipped at 1111 and the run prints missed = 1 (codes: 1010 at tt, 0001 to 0010 at slow_cold). The trim range covers the inductor's 3% but not the capacitor corners as well. A three-level drive, timed by the ring, was studied on ideal switches and then built on kit devices as a trial outside the IP: 56 to 58% at tt with the phases within the rails, but its frequency at code 1000 spreads 17% over the corners and its phases overshoot at slow_cold, so it is not in the IP yet (doc/design.md, doc/design_review.rst).
+The ring and trim transients run for 8 us and judge the last 20 cycles. With that length the worst mismatch sample (sample 5) reads 1.78 degrees after trim, against 1.51 degrees with the 14 us transients of the previous run, so the margin of spacing_mismatch is now 0.22 degree; doc/held.txt still comes from 14 us transients. The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows, which now bound both sides, miss at every corner. At slow_cold and fast_hot the trim bench holds the code found at 27 C and 1.2 V for that process. At fast_hot the solver asks for codes 17 and 18, outside the bank, so the bank is clipped at 1111 and the run prints missed = 1 (codes: 1010 at tt, 0001 to 0010 at slow_cold). The trim range covers the inductor's 3% but not the capacitor corners as well. A three-level drive, timed by the ring, was studied on ideal switches and then built on kit devices as a trial outside the IP: 56 to 58% at tt with the phases within the rails, but its frequency at code 1000 spreads 17% over the corners and its phases overshoot at slow_cold, so it is not in the IP yet (doc/design.md, doc/design_review.rst).
 
 A row marked pending is listed in `signoff/pending` with its figure and reason. `doc/design_review.rst` holds the review findings, the loss split and the attempts on each missed row, and `doc/design.md` the frequency plan and trim.
 
@@ -104,6 +104,6 @@ Test command (pytest, then `signoff run` on every configuration in `signoff/`):
 make test
 ```
 
-A whole CI run (`.ci/run`) took 1895 s on 8 cores.
+A whole CI run (`.ci/run`) took 1273 s on 8 cores.
 
 Other targets: `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` applies the kit-device trial of the three-level drive (`study/three_level_kit/drive.patch`) to a copy of the sources and runs the ring, two-phase, shut-down and loop-gain benches there (`doc/three_level_kit.txt`).
