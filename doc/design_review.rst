@@ -342,7 +342,7 @@ and the window is a band around that crossing (``make study``, timing
      - 100.7 to 100.8
      - 56.7%
 
-The spacings stay within about 3 degrees of 90 before trim, and the freewheel
+The spacings stay within 3.6 degrees of 90 before trim, and the freewheel
 is needed (without it the ring loses its order). The amplitude follows the
 window's angle, and the angle follows the RC.
 
@@ -359,9 +359,10 @@ switches of drv[k] and drv[k+2] only while the two slicers disagree, and a
 10 um freewheel nmos whose gate is lifted above vdd through 0.5 pF. The
 stage's class-AB pair stays as the start-up path and is cut off at its source
 once the pulses run. Each line is a ring transient on the schematic at code
-1000. K1 to K3 ran a copy of the ring deck at tt with the start-up path cut off
-earlier, measured over 1 to 1.5 us of steady state; K4 on are the ring bench
-itself through ``signoff sim``.
+1000. The K1 to K3 figures come from a short script over 1 to 1.5 us of steady
+state (K1 on the ring bench's own run, K2 and K3 on a copy of the ring deck with
+the start-up path cut off earlier); K4 on are the ring bench's own figures
+through ``signoff sim``.
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +464,7 @@ itself through ``signoff sim``.
 K7 and K8 ran the ring bench of the sources before its shortening to 8 us
 (14 us).
 
-With supplies split at K2 (36 degrees, tt), the pulse blocks' own logic drew
+With supplies split at K2 (32 degrees, tt), the pulse blocks' own logic drew
 41.6 uW, the clamps 10.9 uW and the bias 9.1 uW, and the rest of the 238 uW
 (drain switches, drain edges, inductors and the load) 176 uW. At fast_hot
 (K4) the logic drew 84 uW and the clamps 60 uW, because the narrower window

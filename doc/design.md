@@ -42,6 +42,6 @@ Each detector output has a single-stage buffer (an nmos pair of 40 um by 2 um in
 
 ## Three-level drain
 
-The drain is still two-level. A three-level drain, with short pulses to the rails and a freewheel switch between drv[k] and drv[k+2], was first studied on ideal switches (study/three_level.py, doc/study.txt, a study). The window of the plan, centred on the stage's own phase, leaves the phase between the two stage pairs free (38 and 141 degrees with inductors 3% apart). A window timed by the ring holds them: a slicer of ph[k+1] against ph[k+3] drives a slow RC, whose triangle crosses its own mean at the peak of ph[k+1] whatever the RC, and the window is a band around that crossing (69% at 30 degrees, spacings within 3.1 degrees of 90 before trim, in the study).
+The drain is still two-level. A three-level drain, with short pulses to the rails and a freewheel switch between drv[k] and drv[k+2], was first studied on ideal switches (study/three_level.py, doc/study.txt, a study). The window of the plan, centred on the stage's own phase, leaves the phase between the two stage pairs free (38 and 141 degrees with inductors 3% apart). A window timed by the ring holds them: a slicer of ph[k+1] against ph[k+3] drives a slow RC, whose triangle crosses its own mean at the peak of ph[k+1] whatever the RC, and the window is a band around that crossing (69% at 30 degrees, spacings within 3.2 degrees of 90 before trim, in the study).
 
 That window was then built on kit devices as a trial outside the IP (study/three_level_kit/drive.patch, `make trial`). At tt it gives 56 to 58% with the phases within the rails (ring bench, schematic, code 1000), against 47% for the two-level ring. It stays out of the IP because the window's angle follows the integrator's absolute RC and the comparators' delay sets the frequency, so code 1000 runs at 6.23 to 7.41 MHz over the corners, which the bank cannot trim, and the phases overshoot at slow_cold. The trial's figures and the next step are in doc/design_review.rst.
