@@ -4,9 +4,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RING := build/signoff/hyaquad.sim.ring/spec/ring/tt
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,ff_hot_high_wcs,ss_cold_high
 
-.PHONY: all sim sweep losses crossings held study trial test pytest signoff clean
+.PHONY: all layout sim sweep losses crossings held study trial test pytest signoff clean
 
 all: test
+
+# the drawn core, from the kit's PCells (writes build/gds/hyaquad_core.gds)
+layout:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hyaquad_core.py
 
 # whole ring at tt: figures and a plot of the four phases
 sim:
@@ -57,7 +62,7 @@ trial:
 	signoff sim signoff/hyaquad.toml ring_two_phase ring_shutdown loopgain --corner tt,slow_cold,fast_hot -j 3 --out $(TRIAL)/other; } \
 	| tee doc/three_level_kit.txt
 
-test: pytest signoff
+test: pytest layout signoff
 
 pytest:
 	python3 -m pytest -q tests

@@ -1,4 +1,7 @@
-hyaquad stage gain with the ring opened at the gates of stages 0 and 2
+hyaquad stage gain with the ring opened at ph1 and ph3
+.include $ROOT/cells/hyaquad_core.spice
+.include $ROOT/cells/hyaquad_wires.spice
+.include $ROOT/cells/hyaquad.spice
 .include $ROOT/benches/fixture.spice
 
 * supplies and pins
@@ -10,39 +13,28 @@ vhi hi_s 0 {vdd}
 rhi hi_s hi 1k
 rlo lo 0 1k
 
-* stages 0 and 2 driven from the sources in place of ph1 and ph3
+* the ring opened at ph1 and ph3, which feed the gates of stages 0 and 2:
 * opposite inputs for the rotating modes, equal ones for the in-phase and
 * two-phase modes, so the clamps of the pair couple ph0 and ph2 as in the ring
-vin0 in0 0 dc {vdd/2} ac 1
-vin2 in2 0 dc {vdd/2} ac 1 180
+vin1 ph1 0 dc {vdd/2} ac 1
+vin3 ph3 0 dc {vdd/2} ac 1 180
 
 * probe of the ph0 node's load
 iprobe 0 ph0 dc 0 ac 0
 
-* the opposite pair with the loads that the ring puts on its drains and phases
-xbias en vbn vbp vdd 0 hyaquad_bias
-xdrv0 in0 drv0 en 0 vbn vbp vdd 0 hyaquad_driver
-xdrv2 in2 drv2 en 0 vbn vbp vdd 0 hyaquad_driver
-xbank0 ph0 lo lo lo hi vdd 0 hyaquad_bank
-xbank2 ph2 lo lo lo hi vdd 0 hyaquad_bank
-xdetector ph0 mid ph2 mid lo det01 det12 det23 det30 fout vdd 0 hyaquad_detector
-cw_drv0 drv0 0 60f
-cw_drv2 drv2 0 60f
-cw_ph0 ph0 0 120f
-cw_ph2 ph2 0 120f
-
-* clamps of the pair, each timed from the other
-xclamp0 ph0 ph2 vdd 0 hyaquad_clamp
-xclamp2 ph2 ph0 vdd 0 hyaquad_clamp
-
-* replicas: the gates of stages 3 and 1, which ph0 and ph2 drive
-xstage3 ph0 mid en 0 vbn vbp vdd 0 hyaquad_driver
-xstage1 ph2 mid en 0 vbn vbp vdd 0 hyaquad_driver
+* whole macro, detector off, every bank at 1000
+vdet det_s 0 0
+rdet det_s det_en 1k
+xdut en det_en lo lo lo hi lo lo lo hi lo lo lo hi lo lo lo hi
++ drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3 det01 det12 det23 det30 fout vdd 0 hyaquad
+cfout fout 0 10.5p
 
 xboard0 drv0 ph0 mid hyaquad_board
+xboard1 drv1 ph1 mid hyaquad_board
 xboard2 drv2 ph2 mid hyaquad_board
+xboard3 drv3 ph3 mid hyaquad_board
 
-.save v(in0) v(ph0) i(l.xboard0.lind)
+.save v(ph1) v(ph0) i(l.xboard0.lind)
 .ac dec 200 10k 300meg
 
 .control
@@ -52,22 +44,22 @@ set wr_vecnames
 
 * rotating modes
 run
-let stage = v(ph0)/v(in0)
+let stage = v(ph0)/v(ph1)
 let stage_re = real(stage)
 let stage_im = imag(stage)
 wrdata loopgain_rotating.dat stage_re stage_im
 
 * in-phase and two-phase modes
-alter vin2 acphase=0
+alter vin3 acphase=0
 run
-let stage = v(ph0)/v(in0)
+let stage = v(ph0)/v(ph1)
 let stage_re = real(stage)
 let stage_im = imag(stage)
 wrdata loopgain_even.dat stage_re stage_im
 
 * node load
-alter vin0 acmag=0
-alter vin2 acmag=0
+alter vin1 acmag=0
+alter vin3 acmag=0
 alter iprobe acmag=1
 run
 let load = (1 + i(l.xboard0.lind))/v(ph0)

@@ -5,11 +5,23 @@
 * 1.25 pF lands code 1000 near 7 MHz with 33 uH
 xfix ph vss cap_cmim w=28.9u l=28.9u
 
-* binary units of 150 fF
-xc0 ph p0 cap_cmim w=10u l=10u
-xc1 ph p1 cap_cmim w=14.14u l=14.14u
-xc2 ph p2 cap_cmim w=20u l=20u
-xc3 ph p3 cap_cmim w=28.28u l=28.28u
+* binary weights from repeated 150 fF units
+* drawn as a 4 x 4 common-centroid array with one dummy, in a ring of dummies
+xu0 ph p0 cap_cmim w=10u l=10u
+xu1a ph p1 cap_cmim w=10u l=10u
+xu1b ph p1 cap_cmim w=10u l=10u
+xu2a ph p2 cap_cmim w=10u l=10u
+xu2b ph p2 cap_cmim w=10u l=10u
+xu2c ph p2 cap_cmim w=10u l=10u
+xu2d ph p2 cap_cmim w=10u l=10u
+xu3a ph p3 cap_cmim w=10u l=10u
+xu3b ph p3 cap_cmim w=10u l=10u
+xu3c ph p3 cap_cmim w=10u l=10u
+xu3d ph p3 cap_cmim w=10u l=10u
+xu3e ph p3 cap_cmim w=10u l=10u
+xu3f ph p3 cap_cmim w=10u l=10u
+xu3g ph p3 cap_cmim w=10u l=10u
+xu3h ph p3 cap_cmim w=10u l=10u
 
 * bottom-plate switches
 * about 600 ohm per unit: loses under 0.1 uW at the largest cap

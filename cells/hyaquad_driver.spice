@@ -39,8 +39,8 @@ xoff_n2 off hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 * gate pull-off and hold switches
 * weak on purpose: at the end of the hold the nmos turns off over about 0.5 us,
 * so the 0.12 mA that the load still draws through the inductor dies out
-* before the drain is released
-xpulln gn off vss vss sg13_lv_nmos w=0.15u l=5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* before the drain is released; 0.3 um is the narrowest finger that takes contacts
+xpulln gn off vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xholdn gn holdb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xpullp gp en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends hyaquad_driver

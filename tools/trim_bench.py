@@ -86,7 +86,6 @@ def deck(header_path, netlist_path, codes, detector_on, values, data_path):
         "hyaquad trim run",
         f".include {header_path}",
         f".include {netlist_path}",
-        f".include {ROOT / 'cells' / 'hyaquad_core.spice'}",
         f".include {ROOT / 'cells' / 'hyaquad_wires.spice'}",
         f".include {ROOT / 'cells' / 'hyaquad.spice'}",
         f".include {ROOT / 'benches' / 'fixture.spice'}",
