@@ -2,8 +2,8 @@
 .subckt hyaquad_bank ph b0 b1 b2 b3 vdd vss
 
 * fixed tuning cap
-* 1.25 pF lands code 1000 near 7 MHz with 33 uH
-xfix ph vss cap_cmim w=28.9u l=28.9u
+* 0.52 pF lands code 1000 near 7 MHz with 33 uH once the drawn wiring (about 0.74 pF a phase) is added
+xfix ph vss cap_cmim w=18.6u l=18.6u
 
 * binary weights from repeated 150 fF units
 * drawn as a 4 x 4 common-centroid array with one dummy, in a ring of dummies

@@ -471,6 +471,7 @@ for net, level in tracks:
         # a shield, tied to the main vss track at its left end
         rect("metal4", 0.0, level - half, stages_right, level + half)
         via(0.3, level, "metal3", "metal4", pad=0.3)
+        via(0.3, main[net], "metal3", "metal4", pad=0.3)
         rect("metal3", 0.15, main[net], 0.45, level)
         continue
     main[net] = level
