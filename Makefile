@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RING := build/signoff/hyaquad.sim.ring/spec/ring/tt
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,ff_hot_high_wcs,ss_cold_high
 
-.PHONY: all layout sim sweep losses crossings held study trial test pytest signoff clean
+.PHONY: all layout lumped sim sweep losses crossings held study trial test pytest signoff clean
 
 all: test
 
@@ -12,6 +12,14 @@ all: test
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hyaquad_core.py
+
+# Magic's extraction of the drawn core (signoff extract), reduced by
+# tools/lump.py for the long transients: build/lumped/hyaquad_core.spice is
+# the netlist that signoff/hyaquad.toml simulates
+lumped: layout
+	signoff extract signoff/hyaquad_core.toml
+	mkdir -p build/lumped
+	python3 tools/lump.py build/extracted/hyaquad_core.spice build/lumped/hyaquad_core.spice
 
 # whole ring at tt: figures and a plot of the four phases
 sim:
@@ -62,7 +70,7 @@ trial:
 	signoff sim signoff/hyaquad.toml ring_two_phase ring_shutdown loopgain --corner tt,slow_cold,fast_hot -j 3 --out $(TRIAL)/other; } \
 	| tee doc/three_level_kit.txt
 
-test: pytest layout signoff
+test: pytest lumped signoff
 
 pytest:
 	python3 -m pytest -q tests
