@@ -1,57 +1,48 @@
-hyaquad bias lines started by en, with four stage pairs on the lines
+hyaquad bias lines started by en, on the whole core with its drains and phases held at mid-rail
 
-* supplies
+* supply in, and the vss pin returned through a 0 V source to read what the core sinks
 vsupply vdd 0 {vdd}
-vbias_supply vdd_bias 0 {vdd}
+vsink vss_core 0 0
 
 * en pin through its pad
 ven en_s 0 pwl(0 0 0.5u 0 0.505u {vdd})
 ren en_s en 1k
 cen en 0 2p
 
-xdut en vbn vbp vdd_bias 0 hyaquad_bias
+* code 0000; the bank switches draw nothing at rest
+xdut en drv0 drv1 drv2 drv3 ph0 ph1 ph2 ph3
++ vss_core vss_core vss_core vss_core vss_core vss_core vss_core vss_core
++ vss_core vss_core vss_core vss_core vss_core vss_core vss_core vss_core vdd vss_core hyaquad_core
 
-* stage pairs, drains held at mid-rail
-* 20 um / 60 um pairs as in the stage, each gate fed through 250 kOhm of rhigh
-xrbn0 vbn gn0_x 0 rhigh w=0.5u l=84.6u
-xrbp0 vbp gp0_x 0 rhigh w=0.5u l=84.6u
-xmn0 dn0 gn0 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xmp0 dp0 gp0 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-vdn0 dn0 0 {vdd/2}
-vdp0 dp0 0 {vdd/2}
-* both gates of stage 0 stepped by -5 mV then +5 mV for gm
-vstepn gn0 gn0_x pwl(0 0 1.8u 0 1.801u -5m 2.4u -5m 2.401u 5m)
-vstepp gp0 gp0_x pwl(0 0 1.8u 0 1.801u -5m 2.4u -5m 2.401u 5m)
-
-xrbn1 vbn gn1 0 rhigh w=0.5u l=84.6u
-xrbp1 vbp gp1 0 rhigh w=0.5u l=84.6u
-xmn1 dn1 gn1 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xmp1 dp1 gp1 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-vdn1 dn1 0 {vdd/2}
-vdp1 dp1 0 {vdd/2}
-
-xrbn2 vbn gn2 0 rhigh w=0.5u l=84.6u
-xrbp2 vbp gp2 0 rhigh w=0.5u l=84.6u
-xmn2 mid gn2 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xmp2 mid gp2 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-
-xrbn3 vbn gn3 0 rhigh w=0.5u l=84.6u
-xrbp3 vbp gp3 0 rhigh w=0.5u l=84.6u
-xmn3 mid gn3 0 0 sg13_lv_nmos w=20u l=0.13u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u
-xmp3 mid gp3 vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u pd=64.6u
-vmid mid 0 {vdd/2}
+* phases held at mid-rail: the phase coupling carries nothing and the clamp
+* gates rest at the rails; drains 0 and 2, which the preset kicks, at
+* mid-rail, where each pair rests at its class-AB current. Drain 1 on vss and
+* drain 3 on vdd: the source on drain 1 carries the pmos of stage 1 alone and
+* the one on drain 3 the nmos of stage 3 alone, each at a full-rail Vds,
+* apart from the bias lines, the preset and the fast-settle feeds
+vdrv0 drv0 0 {vdd/2}
+vdrv1 drv1 0 0
+vdrv2 drv2 0 {vdd/2}
+vdrv3 drv3 0 {vdd}
+vph0 ph0 0 {vdd/2}
+vph1 ph1 0 {vdd/2}
+vph2 ph2 0 {vdd/2}
+vph3 ph3 0 {vdd/2}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(en) v(vbn) v(vbp) v(vdd_bias) vdn0#branch vdp0#branch vdn1#branch vdp1#branch vbias_supply#branch
-tran 2n 3u 0 5n
-let nmos0 = -i(vdn0)
-let pmos0 = i(vdp0)
-let nmos1 = -i(vdn1)
-let pmos1 = i(vdp1)
-let bias_current = -i(vbias_supply)
-wrdata bias.dat v(en) v(vbn) v(vbp) v(vdd_bias) nmos0 pmos0 nmos1 pmos1 bias_current
+save v(en) v(vdd) vsupply#branch vsink#branch vdrv0#branch vdrv1#branch vdrv2#branch vdrv3#branch
+tran 2n 8u 0 5n
+* supply: four stage pmos and the bias lines; sink: four stage nmos and the bias lines
+let supply = -i(vsupply)
+let sink = i(vsink)
+* the sources on drains 0 and 2 take what the pmos gives beyond the nmos
+let drain0 = i(vdrv0)
+let drain2 = i(vdrv2)
+let pmos1 = i(vdrv1)
+let nmos3 = -i(vdrv3)
+wrdata bias.dat v(en) v(vdd) supply sink drain0 drain2 pmos1 nmos3
 .endc
 .end

@@ -26,23 +26,31 @@ xcore_p pg pg vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=9.36u pd=9.36u
 xcore_mirror ng pg vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=9.36u pd=9.36u
 
 * nmos line
-* four times the core current into 1/10 of the stage nmos (20 um); the stage
-* rests near 43 uA at tt (bias bench), for a quadrature gain near 2, because its drain
-* sits at mid-rail and the replica's at one Vgs
-xfeed_n vbn pg vdd vdd sg13_lv_pmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=28.2u pd=19u
-xrepn vbn vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 16 times the core current into 2/5 of the stage nmos (20 um); the stage
+* rests near 43 uA at tt, for a quadrature gain near 2, because its drain
+* sits at mid-rail and the replica's at one Vgs. 16, not 4: while the
+* core's fast settle ties the four stage gates (about 8 pF) to the line,
+* 11 uA at tt (about 4 uA at slow_cold) brings them within 5% inside 1 us
+* of en at every corner (bias bench); it costs 20 uW at rest at tt
+xfeed_n vbn pg vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=13.4p ad=12.2p ps=85.4u pd=76.2u
+xrepn vbn vbn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.2p ad=1.6p ps=13.8u pd=8.8u
 
 * pmos line
-* wider than 1/10 of the stage pmos (60 um) for equal nmos and pmos rest current
-xfeed_p vbp ng vss vss sg13_lv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=28.2u pd=19u
-xrepp vbp vbp vdd vdd sg13_lv_pmos w=5.6u l=0.13u as=1.9p ad=1.9p ps=12u pd=12u
+* wider than 2/5 of the stage pmos (60 um) for equal nmos and pmos rest current
+xfeed_p vbp ng vss vss sg13_lv_nmos w=64u l=2u ng=16 as=13.4p ad=12.2p ps=85.4u pd=76.2u
+xrepp vbp vbp vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=4 as=6.0p ad=4.4p ps=34.2u pd=23.3u
 
 * start-up
-* kick is charged while en is low and pulls pg down once en rises; the core
-* current then discharges it through xkick_sense, and nothing is drawn
+* kick is charged while en is low and pulls pg down once en rises; the nmos
+* line then discharges it through xkick_sense, and nothing is drawn
 * after that. A core that stops later is restarted only by the next en.
 xkick_pre kick en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xkick_sense kick ng vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sensed on the nmos line, which rises only once the core runs: as a 1/4
+* copy of the line's replica it empties kick within tens of ns at every
+* corner, even with the 60 fF that the drawn wiring puts on kick. Sensed on
+* ng, which sits near 0.28 V at slow_cold, it left kick near 0.4 V for
+* microseconds, and pg pulled down with it
+xkick_sense kick vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xkick pg kick kick_en vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkick_en kick_en en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

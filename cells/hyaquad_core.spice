@@ -12,10 +12,10 @@
 xbias en vbn vbp vdd vss hyaquad_bias
 
 * ring: stage k drives ph[k] from ph[k+1]
-xdrv0 ph1 drv0 en hold vbn vbp vdd vss hyaquad_driver
-xdrv1 ph2 drv1 en hold vbn vbp vdd vss hyaquad_driver
-xdrv2 ph3 drv2 en hold vbn vbp vdd vss hyaquad_driver
-xdrv3 ph0 drv3 en hold vbn vbp vdd vss hyaquad_driver
+xdrv0 ph1 drv0 en hold fast fastb vbn vbp vdd vss hyaquad_driver
+xdrv1 ph2 drv1 en hold fast fastb vbn vbp vdd vss hyaquad_driver
+xdrv2 ph3 drv2 en hold fast fastb vbn vbp vdd vss hyaquad_driver
+xdrv3 ph0 drv3 en hold fast fastb vbn vbp vdd vss hyaquad_driver
 
 * clamps timed from the opposite phase
 xclamp0 ph0 ph2 vdd vss hyaquad_clamp
@@ -64,11 +64,30 @@ xchold hold_rc vss cap_cmim w=36.5u l=36.5u
 xhd_n hold_d hold_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhd_p hold_d hold_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* fast = nor(not en, delayed not en): high from en rising until the
+* shut-down delay line has run out, about 1 us, when the preset kicks; it
+* ties the stage gates to the bias lines (hyaquad_driver). Both edges that
+* end it are slowed to about 50 ns by a weak device into 0.3 pF, so that the
+* switches' charge goes back into the lines as they open instead of a
+* 10 ns step of 15 mV on the gates
+xf_p1 f_x enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xf_p2 fast hold_d f_x vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xf_n1 fast enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xf_n2 fast hold_d vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcf fast vss cap_cmim w=14u l=14u
+xfb_n fastb fast vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xfb_p fastb fast vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xcfb fastb vss cap_cmim w=14u l=14u
+
 * hold = nor(en, delayed not en)
-xh_p1 h_x en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xh_p2 hold hold_x h_x vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xh_n1 hold en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xh_n2 hold hold_x vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* hold runs to all four stages, about 0.36 pF drawn: 4 um pull-ups raise it
+* within about 1 ns of en falling, before the stage pmos is off and the
+* nmos gates have to be held; with 1 um the drains flew 0.7 V below vss
+* (ring_shutdown on the extracted core)
+xh_p1 h_x en vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xh_p2 hold hold_x h_x vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xh_n1 hold en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xh_n2 hold hold_x vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xhx_n hold_x hold_d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xhx_p hold_x hold_d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends hyaquad_core

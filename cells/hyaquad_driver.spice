@@ -1,5 +1,5 @@
 * hyaquad stage driver
-.subckt hyaquad_driver in drv en hold vbn vbp vdd vss
+.subckt hyaquad_driver in drv en hold fast fastb vbn vbp vdd vss
 
 * output pair
 * about 0.9 mS at the 43 uA rest current; 31 ohm with a full gate, about
@@ -26,6 +26,15 @@ xrpp xp gp vss rhigh w=0.5u l=13.5u
 xcgp gp vdd cap_cmim w=7.3u l=7.3u
 xrbp vbp gp vss rhigh w=0.5u l=84.6u
 
+* fast settle: for about 1 us after en rises the gates sit on the bias
+* lines through these switches, not through 250 kOhm and their 2 pF of
+* coupling, which alone would take 4 us to bring the rest current within 5%
+* 0.5 um long: a few tens of kOhm on, so a gate follows its line within
+* about 0.1 us, and little leakage when a phase swings the gate a few
+* hundred mV past the rail
+xfastn gn fast vbn vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xfastp gp fastb vbp vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * gate control
 * hold is high only after en falls, for the shut-down
 xholdb_n holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -42,5 +51,10 @@ xoff_n2 off hold vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 * before the drain is released; 0.3 um is the narrowest finger that takes contacts
 xpulln gn off vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xholdn gn holdb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xpullp gp en vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* the pmos is held off by the same edge of holdb that holds the nmos on, so
+* no gap opens between the two when en falls; driven from en, the pmos let go
+* about 1 ns before the nmos was held, and the drains flew 0.25 V past the
+* rails on the extracted core. With en low and no hold, gp sits on vbp,
+* which is at vdd
+xpullp gp holdb vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends hyaquad_driver

@@ -380,10 +380,10 @@ KICK = {0: ["xkick0"], 2: ["xkick2"]}
 def stage_rows(k):
     drv, clamp, bank = f"xdrv{k}.", f"xclamp{k}.", f"xbank{k}."
     return [
-        [drv + "xmn", drv + "xholdb_n", drv + "xoff_n1", drv + "xoff_n2", drv + "xpulln", clamp + "xmn"]
+        [drv + "xmn", drv + "xholdb_n", drv + "xoff_n1", drv + "xoff_n2", drv + "xpulln", drv + "xfastn", clamp + "xmn"]
         + [name for name in KICK.get(k, []) if "nmos" in DEVICES[name][0]]
         + [drv + "xmp", drv + "xholdb_p", drv + "xoff_p1", drv + "xoff_p2", drv + "xholdn", drv + "xpullp",
-           clamp + "xmp"]
+           drv + "xfastp", clamp + "xmp"]
         + [name for name in KICK.get(k, []) if "pmos" in DEVICES[name][0]],
         [drv + "xrpn", (drv + "xrbn", 3), drv + "xrpp", (drv + "xrbp", 3),
          (clamp + "xrbn", 5), (clamp + "xrbp", 5), drv + "xcgn", drv + "xcgp", bank + "xfix"],
@@ -406,7 +406,7 @@ def control_rows():
         nmos,
         core_n + pmos + core_p,
         [(bias + "xref", 6), "xrpre", ("xrhold", 6), bias + "xdecn", bias + "xdecp", "xcpre"],
-        ["xchold"],
+        ["xchold", "xcf", "xcfb"],
     ]
 
 
@@ -441,10 +441,12 @@ shared = {net for net in set().union(*block_nets)
           if sum(net in nets for nets in block_nets) > 1 or net in PORTS}
 
 # the shared channel under the blocks: every phase and drain between two
-# grounded shields, so that each sees the same neighbours
-order = [net for net in PORTS + sorted(shared) if net not in PHASES + DRAINS]
+# grounded shields, so that each sees the same neighbours, and the bias
+# lines too, so that the fast-settle edges do not kick them
+LINES = ["vbn", "vbp"]
+order = [net for net in PORTS + sorted(shared) if net not in PHASES + DRAINS + LINES]
 order = list(dict.fromkeys(order))
-for net in PHASES + DRAINS:
+for net in PHASES + DRAINS + LINES:
     order += ["vss", net]
 order.append("vss")
 level, tracks = 0.6, []

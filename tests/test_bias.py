@@ -13,25 +13,26 @@ from tools.bias_post import COLUMNS, BiasError, figures, read_table  # noqa: E40
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.2
 EN_RISE = 0.5e-6
-STOP = 3e-6
+STOP = 8e-6
 
 
-def bench(settle=0.3e-6, nmos=40e-6, pmos=36e-6, gm_n=0.6e-3, gm_p=0.7e-3, bias=7e-6, off=10e-9):
-    time = np.linspace(0, STOP, 3001)
+def bench(settle=0.3e-6, pmos=77e-6, nmos=70e-6, supply=190e-6, sink=180e-6, imbalance=(2e-6, -3e-6),
+          off=10e-9):
+    time = np.linspace(0, STOP, 8001)
     enable = VDD * np.clip((time - EN_RISE) / 5e-9, 0, 1)
     crossing = EN_RISE + 2.5e-9
     # current reaches 95% at crossing + settle and stays
     ramp = np.clip((time - crossing) / settle, 0, 1) * 0.95 + 0.05 * (time > crossing + settle)
-    step = np.select([time < 1.8e-6, time < 2.4e-6], [0.0, -5e-3], 5e-3)
     table = {
         "time": time,
         "v(en)": enable,
-        "v(vdd_bias)": np.full_like(time, VDD),
-        "nmos1": nmos * ramp,
+        "v(vdd)": np.full_like(time, VDD),
+        "supply": np.where(time < EN_RISE, off, supply * ramp),
+        "sink": sink * ramp,
+        "drain0": imbalance[0] * ramp,
+        "drain2": imbalance[1] * ramp,
         "pmos1": pmos * ramp,
-        "nmos0": nmos * ramp + gm_n * step,
-        "pmos0": pmos * ramp - gm_p * step,
-        "bias_current": np.where(time < EN_RISE, off, bias),
+        "nmos3": nmos * ramp,
     }
     return table
 
@@ -45,25 +46,39 @@ def write(path, table, columns=COLUMNS):
 def test_known_waveform():
     values = figures(bench())
     assert values["bias_start_us"] == pytest.approx(0.3, abs=0.005)
-    assert values["stage_current_ua"] == pytest.approx(40, rel=1e-3)
-    assert values["stage_pmos_current_ua"] == pytest.approx(36, rel=1e-3)
-    assert values["stage_gm_ms"] == pytest.approx(1.3, rel=1e-3)
-    assert values["bias_power_uw"] == pytest.approx(8.4, rel=1e-3)
-    assert values["bias_off_nw"] == pytest.approx(12, rel=1e-3)
+    assert values["stage_pmos_ua"] == pytest.approx(77, rel=1e-3)
+    assert values["stage_nmos_ua"] == pytest.approx(70, rel=1e-3)
+    assert values["drain_imbalance_ua"] == pytest.approx(3, rel=1e-3)
+    assert values["rest_power_uw"] == pytest.approx(228, rel=1e-3)
+    assert values["off_nw"] == pytest.approx(12, rel=1e-3)
 
 
-@pytest.mark.parametrize("nmos_settle, pmos_settle", [(0.2e-6, 0.6e-6), (0.6e-6, 0.2e-6)])
-def test_start_is_the_later_device(nmos_settle, pmos_settle):
-    table = bench(settle=nmos_settle)
-    late = bench(settle=pmos_settle)
-    table["pmos1"] = late["pmos1"]
+@pytest.mark.parametrize("pmos_settle, nmos_settle", [(0.2e-6, 0.6e-6), (0.6e-6, 0.2e-6)])
+def test_start_is_the_later_device(pmos_settle, nmos_settle):
+    table = bench(settle=pmos_settle)
+    late = bench(settle=nmos_settle)
+    table["nmos3"] = late["nmos3"]
     assert figures(table)["bias_start_us"] == pytest.approx(0.6, abs=0.005)
 
 
-def test_gm_sign_follows_the_pair():
-    # a pmos that rises with its gate would be a swapped sign in the bench
-    values = figures(bench(gm_p=-0.7e-3))
-    assert values["stage_gm_ms"] == pytest.approx(-0.1, abs=1e-3)
+def test_supply_does_not_set_the_start():
+    # the bias lines and the fast-settle feeds are in the supply, not in the stage
+    table = bench(settle=0.2e-6)
+    table["supply"] = bench(settle=2e-6)["supply"]
+    assert figures(table)["bias_start_us"] == pytest.approx(0.2, abs=0.005)
+
+
+def test_late_excursion_sets_the_start():
+    # a 10 ns dip of 20% at 2 us, after the current had settled
+    table = bench(settle=0.2e-6)
+    dip = (table["time"] > 2.0e-6) & (table["time"] < 2.01e-6)
+    table["pmos1"] = np.where(dip, 0.8 * table["pmos1"], table["pmos1"])
+    assert figures(table)["bias_start_us"] == pytest.approx(2.01 - 0.5025, abs=0.005)
+
+
+@pytest.mark.parametrize("first, second", [(2e-6, -3e-6), (-3e-6, 2e-6)])
+def test_imbalance_is_the_worse_drain(first, second):
+    assert figures(bench(imbalance=(first, second)))["drain_imbalance_ua"] == pytest.approx(3, rel=1e-3)
 
 
 def test_dead_reference_fails():
@@ -79,7 +94,7 @@ def test_en_never_rising_fails():
 
 
 def test_short_run_fails():
-    table = {name: values[:2000] for name, values in bench().items()}
+    table = {name: values[:6000] for name, values in bench().items()}
     with pytest.raises(BiasError, match="outside the run"):
         figures(table)
 
@@ -115,4 +130,4 @@ def test_post_script_prints_figures(tmp_path):
                             cwd=ROOT, env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"},
                             capture_output=True, text=True)
     assert result.returncode == 0
-    assert "stage_gm_ms = 1.3\n" in result.stdout
+    assert "stage_pmos_ua = 77\n" in result.stdout

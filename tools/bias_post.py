@@ -1,4 +1,13 @@
-"""Start-up, rest current, gm and power of the bias lines from the bias bench."""
+"""Start-up, rest current and off current of the core's bias from the bias bench.
+
+The bench holds the four phases of the core at mid-rail and raises en at
+0.5 us. Drains 0 and 2 sit at mid-rail, so their sources take the pmos
+current less the nmos one; drain 1 sits on vss, so its source carries the
+pmos of stage 1 alone, and drain 3 on vdd carries the nmos of stage 3 alone,
+each at a full-rail Vds. The start-up figure is the later of those two
+settling within 5%. What the core draws from vdd also holds the bias lines
+and, while the lines settle, their fast-settle feeds.
+"""
 import os
 import sys
 
@@ -8,13 +17,11 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tools import waves  # noqa: E402
 
-COLUMNS = ("time", "v(en)", "v(vdd_bias)", "nmos0", "pmos0", "nmos1", "pmos1", "bias_current")
+COLUMNS = ("time", "v(en)", "v(vdd)", "supply", "sink", "drain0", "drain2", "pmos1", "nmos3")
 
-# bench timing: en rises at 0.5 us, stage 0 gates step -5 mV at 1.8 us and +5 mV at 2.4 us
+# bench timing: en rises at 0.5 us; the core is judged settled over 7 to 8 us
 OFF_WINDOW = (0.2e-6, 0.45e-6)
-MINUS_WINDOW = (2.0e-6, 2.35e-6)
-PLUS_WINDOW = (2.6e-6, 3.0e-6)
-STEP_V = 10e-3
+REST_WINDOW = (7.0e-6, 8.0e-6)
 BAND = 0.05
 
 
@@ -51,7 +58,7 @@ def enable_time(time, enable, vdd):
 
 def settle_time(time, signal, final, after):
     """Last time the signal leaves the band about its final value."""
-    outside = np.nonzero((np.abs(signal - final) > BAND * abs(final)) & (time < PLUS_WINDOW[0]))[0]
+    outside = np.nonzero((np.abs(signal - final) > BAND * abs(final)) & (time < REST_WINDOW[0]))[0]
     if len(outside) == 0 or time[outside[-1]] < after:
         return after
     index = outside[-1]
@@ -62,34 +69,29 @@ def settle_time(time, signal, final, after):
 
 def figures(table):
     time = table["time"]
-    vdd = float(np.median(table["v(vdd_bias)"]))
+    vdd = float(np.median(table["v(vdd)"]))
     if vdd <= 0:
         raise BiasError("supply is not positive")
     start = enable_time(time, table["v(en)"], vdd)
-    if not OFF_WINDOW[1] < start < MINUS_WINDOW[0]:
+    if not OFF_WINDOW[1] < start < REST_WINDOW[0]:
         raise BiasError(f"en rises at {start * 1e6:.3f} us, outside the bench timing")
 
-    nmos = window_mean(time, table["nmos1"], PLUS_WINDOW)
-    pmos = window_mean(time, table["pmos1"], PLUS_WINDOW)
-    if nmos <= 0 or pmos <= 0:
+    pmos = window_mean(time, table["pmos1"], REST_WINDOW)
+    nmos = window_mean(time, table["nmos3"], REST_WINDOW)
+    if pmos <= 0 or nmos <= 0:
         raise BiasError("stage current is not positive: the reference did not start")
-    settled = max(settle_time(time, table["nmos1"], nmos, start),
-                  settle_time(time, table["pmos1"], pmos, start))
-
-    # gates up: nmos current rises, pmos current falls
-    nmos_step = window_mean(time, table["nmos0"], PLUS_WINDOW) - window_mean(time, table["nmos0"], MINUS_WINDOW)
-    pmos_step = window_mean(time, table["pmos0"], PLUS_WINDOW) - window_mean(time, table["pmos0"], MINUS_WINDOW)
-    gm = (nmos_step - pmos_step) / STEP_V
-
-    power = window_mean(time, table["bias_current"], PLUS_WINDOW) * vdd
-    off = window_mean(time, table["bias_current"], OFF_WINDOW) * vdd
+    settled = max(settle_time(time, table["pmos1"], pmos, start),
+                  settle_time(time, table["nmos3"], nmos, start))
+    supply = window_mean(time, table["supply"], REST_WINDOW)
+    imbalance = max(abs(window_mean(time, table[f"drain{k}"], REST_WINDOW)) for k in (0, 2))
+    off = window_mean(time, table["supply"], OFF_WINDOW) * vdd
     return {
         "bias_start_us": (settled - start) * 1e6,
-        "stage_current_ua": nmos * 1e6,
-        "stage_pmos_current_ua": pmos * 1e6,
-        "stage_gm_ms": gm * 1e3,
-        "bias_power_uw": power * 1e6,
-        "bias_off_nw": off * 1e9,
+        "stage_pmos_ua": pmos * 1e6,
+        "stage_nmos_ua": nmos * 1e6,
+        "drain_imbalance_ua": imbalance * 1e6,
+        "rest_power_uw": supply * vdd * 1e6,
+        "off_nw": off * 1e9,
     }
 
 

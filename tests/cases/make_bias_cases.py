@@ -2,8 +2,8 @@
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-HEADER = "time v(en) v(vbn) v(vbp) v(vdd_bias) nmos0 pmos0 nmos1 pmos1 bias_current"
-ROW = "0.0 0.47 0.75 1.2 4.0e-05 3.6e-05 4.0e-05 3.6e-05 7.0e-06"
+HEADER = "time v(en) v(vdd) supply sink drain0 drain2 pmos1 nmos3"
+ROW = "0.0 1.2 1.9e-04 1.8e-04 2.0e-06 2.0e-06 7.7e-05 7.0e-05"
 
 
 def rows(count=5):
@@ -15,16 +15,17 @@ def write(name, lines):
 
 
 def main():
-    write("bias_missing_column.dat", [HEADER.replace(" nmos1", "")] + [
+    # pmos1 left out of the header and the rows
+    write("bias_missing_column.dat", [HEADER.replace(" pmos1", "")] + [
         " ".join(r.split()[:7] + r.split()[8:]) for r in rows()])
     short = rows()
     short[2] = " ".join(short[2].split()[:-1])
     write("bias_short_row.dat", [HEADER] + short)
     word = rows()
-    word[3] = word[3].replace("0.47", "O.47", 1)
+    word[3] = word[3].replace("1.2", "l.2", 1)
     write("bias_non_numeric.dat", [HEADER] + word)
     nan = rows()
-    nan[1] = nan[1].replace("0.75", "nan", 1)
+    nan[1] = nan[1].replace("7.7e-05", "nan", 1)
     write("bias_nan.dat", [HEADER] + nan)
 
 
