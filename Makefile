@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RING := build/signoff/hyaquad.sim.ring/spec/ring/tt
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,ff_hot_high_wcs,ss_cold_high
 
-.PHONY: all layout lumped sim sweep losses crossings held study trial test pytest signoff clean
+.PHONY: all layout lumped png sim sweep losses crossings held study trial test pytest signoff clean
 
 all: test
 
@@ -20,6 +20,10 @@ lumped: layout
 	signoff extract signoff/hyaquad_core.toml
 	mkdir -p build/lumped
 	python3 tools/lump.py build/extracted/hyaquad_core.spice build/lumped/hyaquad_core.spice
+
+# a picture of the drawn core (writes doc/hyaquad_core.png)
+png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/layout_png.py
 
 # whole ring at tt: figures and a plot of the four phases
 sim:

@@ -338,8 +338,11 @@ def draw_block(x, base, rows, outside):
         tracks = {}
         for net, _, _ in pins:
             if net not in tracks:
+                # bottom plates kept 1.5 um apart: at 0.3 um the tracks of
+                # bit 0 and its neighbours added 15 fF to the LSB
+                gap = 1.5 if re.search(r"xbank\d\.p\d$", net) else 0.3
                 tracks[net] = level + track_width(net) / 2
-                level += track_width(net) + 0.3
+                level += track_width(net) + gap
         channels.append((pins, tracks))
         base = level + 0.6
 
@@ -402,12 +405,28 @@ def control_rows():
     pmos = [name for name in DEVICES if name.startswith(bias) and "pmos" in DEVICES[name][0]]
     core_n = [name for name in local if "nmos" in DEVICES[name][0]]
     core_p = [name for name in local if "pmos" in DEVICES[name][0]]
-    return [
-        nmos,
-        core_n + pmos + core_p,
+    # transistors in rows of about 70 um, so that the block is about as tall
+    # as a stage and no wider than it must be
+    return pack(nmos + core_n) + pack(pmos + core_p) + [
         [(bias + "xref", 6), "xrpre", ("xrhold", 6), bias + "xdecn", bias + "xdecp", "xcpre"],
         ["xchold", "xcf", "xcfb"],
     ]
+
+
+def mos_width(name):
+    size = DEVICES[name][2]
+    return int(size.get("ng", 1)) * (size["l"] + 0.38) + 2.6
+
+
+def pack(names, width=70.0):
+    rows, used = [[]], 0.0
+    for name in names:
+        if rows[-1] and used + mos_width(name) > width:
+            rows.append([])
+            used = 0.0
+        rows[-1].append(name)
+        used += mos_width(name)
+    return rows
 
 
 PHASES = [f"ph{k}" for k in range(4)]
