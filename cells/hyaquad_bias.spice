@@ -47,7 +47,7 @@ xrepp vbp vbp vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=4 as=6.0p ad=4.4p ps=34.2u
 xkick_pre kick en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * sensed on the nmos line, which rises only once the core runs: as a 1/4
 * copy of the line's replica it empties kick within tens of ns at every
-* corner, even with the 60 fF that the drawn wiring puts on kick. Sensed on
+* corner, even with the 40 to 60 fF that the drawn wiring puts on kick. Sensed on
 * ng, which sits near 0.28 V at slow_cold, it left kick near 0.4 V for
 * microseconds, and pg pulled down with it
 xkick_sense kick vbn vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -80,7 +80,7 @@ xfb_p fastb fast vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=
 xcfb fastb vss cap_cmim w=14u l=14u
 
 * hold = nor(en, delayed not en)
-* hold runs to all four stages, about 0.36 pF drawn: 4 um pull-ups raise it
+* hold runs to all four stages, about 0.35 pF drawn: 4 um pull-ups raise it
 * within about 1 ns of en falling, before the stage pmos is off and the
 * nmos gates have to be held; with 1 um the drains flew 0.7 V below vss
 * (ring_shutdown on the extracted core)

@@ -3,9 +3,13 @@ Design review
 
 The plan was reviewed before any circuit was drawn. Each finding below names
 the failing case, its severity, the fix or the reason for none, the test or run
-that covers it, and what that run shows now. Every figure here comes from the
-schematic (kit transistors, estimated wire loads, board fixture) in the run
-named, at the corner named. Nothing here has been extracted from a layout yet.
+that covers it, and what that run shows now. Each figure names its run and
+corner and whether it comes from the schematic (kit transistors, estimated
+wire loads, board fixture) or from the extracted core (hyaquad_core as drawn
+by layout/hyaquad_core.py, extracted by Magic and reduced by tools/lump.py,
+with the detector still a schematic). Figures from before the drawn core are
+schematic; the section "Schematic against extracted" at the end compares the
+two on the present sources.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +29,14 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        vbn or vbp from hyaquad_bias (rhigh reference, 1/10 replicas).
      - trim bench eff_pct at every corner; ring bench idle_ua; loss split
        (make losses)
-     - The rest current is set by a constant-gm reference on rppd (bias
-       bench: 43 uA at tt, 29 uA at slow_cold, 65 uA at fast_hot). Idle
-       current with en low is 0.10 uA at tt and 3.1 uA at fast_hot (ring,
-       leakage). The drivers still lose 151 uW at tt and 188 uW at
-       fast_hot (loss split below). Efficiency after trim is 46.6% (tt),
-       50.9% (slow_cold), 43.7% (fast_hot) (trim, CI run). Open, in
-       signoff/pending.
+     - The rest current is set by a constant-gm reference on rppd: the
+       stage-1 pmos reads 76.8 / 46.7 / 117.4 uA at a full-rail Vsd (bias
+       bench on the extracted core, tt / slow_cold / fast_hot). Idle
+       current with en low is 0.24 uA at tt and 5.9 uA at fast_hot (ring,
+       extracted, leakage). The drivers lost 151 uW at tt and 188 uW at
+       fast_hot in the loss split below (schematic, before the drawn core).
+       Efficiency after trim is 46.5% (tt), 51.2% (slow_cold), 42.3%
+       (fast_hot) (trim, CI run, extracted). Open, in signoff/pending.
    * - 2
      - Two-phase mode: the coupling high-pass gives a stage gain of 3 to 4 at
        0.5 to 2 MHz, which no single-stage filter removes.
@@ -40,9 +45,10 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        cap from drv[k+2] stays in reserve.
      - ring_two_phase at every corner; loopgain antiphase_gain
      - The ring started in the two-phase pattern ends in the correct order at
-       tt, slow_cold and fast_hot (ring_two_phase). antiphase_gain is 4.28 at
-       0.91 MHz (tt), 3.78 (slow_cold) and 4.65 (fast_hot) (loopgain), so the
-       mode is suppressed by competition alone. The mode-selective cap was
+       tt, slow_cold and fast_hot (ring_two_phase, CI run, extracted).
+       antiphase_gain is 4.26 at 0.80 MHz (tt), 3.74 (slow_cold) and 4.68
+       (fast_hot) (loopgain, CI run, extracted), so the mode is suppressed by
+       competition alone. The mode-selective cap was
        tried for the in-phase mode and raised it (doc/failures).
    * - 3
      - A common preset is a pure in-phase kick, and a symmetric ring stays at
@@ -52,30 +58,32 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        period, a (1, 0, -1, 0) pattern. It now fires about 1 us after en, once
        the gates are biased (see doc/failures).
      - ring bench at every corner, no bench kick
-     - Correct order from en at all three corners. Start-up is 1.10 us (tt),
-       1.71 us (slow_cold) and 0.66 us (fast_hot) (ring).
+     - Correct order from en at all three corners. Start-up is 1.32 us (tt),
+       1.87 us (slow_cold) and 0.84 us (fast_hot) after trim (trim, CI run,
+       extracted).
    * - 4
      - The trim could not see the frequency: the readings add to 2 vdd.
      - high
      - Spacings s_k = 360 d_k / sum(d); frequency from the waveform; three
        spacings and the frequency solved for four codes.
      - trim bench at every corner and 20 samples; tests of the solver
-     - The trim lands every sample at tt: worst spacing error 1.51 degree
-       over 20 samples, missed = 0 in each (trim, CI run, frequency counted
-       on fout). At tt the frequency is 7.000 MHz. Held at slow_cold and
-       fast_hot it is 6.933 and 7.045 MHz, but at fast_hot the solver asks
-       for codes 17 and 18, outside the bank.
+     - The trim lands every sample at tt: worst spacing error 1.21 degree
+       over 20 samples (sample 4), missed = 0 in each (trim, CI run,
+       extracted, frequency counted on fout). At tt the frequency is 7.011
+       MHz. Held at slow_cold and fast_hot it is 6.916 and 6.934 MHz, but at
+       slow_cold the solver asks for code -1, below the bank.
    * - 5
      - The large-signal ring runs below the LC resonance.
      - medium
      - Ratio measured, then 33 uH and a 0.8 pF fixed cap chosen; per-LSB steps
        from a large-signal bank sweep.
      - ring freq_mhz; loopgain lc_freq_mhz; make sweep
-     - The ring runs at 7.06 MHz at code 1000 (ring) against an LC
-       resonance of 7.58 MHz (13.4 pF at ph0, loopgain), a ratio of 0.93.
-       One LSB of bank 0 moves s01 by -0.40 degree and the frequency by
-       -7.7 kHz (make sweep, first cut, not rerun). The bank covers the
-       inductor's 3% but not the cap_cmim corners as well.
+     - The ring runs at 6.98 MHz at code 1000 (ring, CI run, extracted)
+       against an LC resonance of 7.63 MHz (13.2 pF at ph0, loopgain, CI
+       run, extracted), a ratio of 0.91. One LSB of bank 0 moves s01 by
+       -0.40 degree and the frequency by -7.7 kHz (make sweep, first cut,
+       schematic, not rerun). The bank covers the inductor's 3% but not the
+       cap_cmim corners as well.
    * - 6
      - Detector settling: equal sections load each other.
      - medium
@@ -94,7 +102,8 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
      - With a rail-to-rail square drain into a tank gain near 2.8, the phases
        would swing about 2 V; the clamps and junctions take the excess and
        lose 147 uW at tt. Clamps wide enough to carry it latch each phase with
-       its opposite one. DC power is 678 uW at tt against 630. Open.
+       its opposite one. DC power is 704 uW at tt against 630 (trim, CI
+       run, extracted). Open.
    * - 8
      - Shut-down with current in the inductors drives the drains a diode drop
        past the rails.
@@ -102,10 +111,11 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
      - Each nmos is held on for about 1 us by an RC of kit devices, then
        turned off slowly through its bias resistor.
      - ring_shutdown at every corner
-     - drv_excursion_mv is 22 (tt), 33 (slow_cold) and 229 (fast_hot)
-       (ring_shutdown; 31 and 243 mV in the CI run). The fast_hot figure
-       rose from 84 mV with the constant-gm bias, whose rest current there
-       is higher.
+     - drv_excursion_mv is 145 (tt), 141 (slow_cold) and 24 (fast_hot)
+       (ring_shutdown, CI run, extracted). On the extracted core the pmos
+       once let go about 1 ns before the nmos was held, and drain 2 flew
+       0.71 V below vss at tt; the pmos is now held off by the same edge
+       that holds the nmos on (doc/failures/shutdown-hold-gap.md).
    * - 9
      - Loop-gain convention and the in-phase mode.
      - high
@@ -113,15 +123,17 @@ named, at the corner named. Nothing here has been extracted from a layout yet.
        reverse reported; gate pole.
      - loopgain at every corner
      - With stages 0 and 2 both in the bench, driven in antiphase for the
-       rotating modes and in phase for the even ones: quad_gain 2.01 at
-       7.8 MHz (tt), 1.69 (slow_cold, a miss), 2.38 (fast_hot);
-       inphase_gain 0.87 (tt), 0.59 (slow_cold), 1.12 (fast_hot, a miss).
-       Open.
+       rotating modes and in phase for the even ones: quad_gain 2.02 at
+       7.30 MHz (tt), 1.70 (slow_cold, a miss), 2.39 (fast_hot);
+       inphase_gain 0.80 (tt), 0.53 (slow_cold), 1.07 (fast_hot, a miss)
+       (loopgain, CI run, extracted). Open.
 
 Loss split
 ----------
 
-From ``make losses`` (tools/loss_split.py, output in doc/losses.txt), one ring
+From ``make losses`` (tools/loss_split.py, output in doc/losses.txt), run before
+the drawn core and not since (it splits the supplies of the schematic's blocks,
+which the present fast settle and bias have changed), one ring
 transient at each corner on the schematic, with the drivers, clamps and bias on
 supplies of their own, the tt trim code 1001 on every bank and the detector
 off. The clamps return more to their supply than they draw, so their loss is
@@ -548,7 +560,6 @@ Review of the first cut
 -----------------------
 
 Findings from reading the landed first cut, with the test that covers each.
-R5 (a bank of scaled squares) comes with the drawn bank.
 
 .. list-table::
    :header-rows: 1
@@ -567,8 +578,9 @@ R5 (a bank of scaled squares) comes with the drawn bank.
        rails.
      - swing_high and swing_low for every phase at every corner (trim, and
        ring)
-     - 117.9 / 122.3 / 114.1% and -19.5 / -23.6 / -17.5% (ring at code
-       1000, tt / slow_cold / fast_hot). Open, in signoff/pending.
+     - 118.7 / 123.3 / 114.7% and -20.8 / -25.3 / -18.6% (ring at code
+       1000, tt / slow_cold / fast_hot, CI run, extracted). Open, in
+       signoff/pending.
    * - R2
      - A two-level drain puts 0.76 V of fundamental into a tank gain near
        2.9.
@@ -578,8 +590,8 @@ R5 (a bank of scaled squares) comes with the drawn bank.
      - The window of the plan leaves the two pairs unlocked (study). A
        ring-timed window built as a kit-device trial gives 56.2 / 61.5 /
        40.3% at code 1000 (K5, ring) but is not in the IP (attempts above).
-       The IP's two-level ring gives 47.0 / 49.2 / 45.1% at code 1000
-       (ring). Open.
+       The IP's two-level ring gives 46.3 / 49.1 / 43.1% at code 1000
+       (ring, CI run, extracted). Open.
    * - R3
      - In-phase ratio near 0.45 and a rest current that spreads 1.7 times.
      - high
@@ -594,11 +606,32 @@ R5 (a bank of scaled squares) comes with the drawn bank.
      - high
      - A ring that follows the LC resonance.
      - ring freq_mhz at each process; trim missed at every corner
-     - 6.71 / 7.06 / 7.25 MHz at code 1000 (ring), against LC resonances of
-       7.51 / 7.58 / 7.65 MHz (loopgain). The ratio still moves with the
-       drive, because the drain is two-level. The trim asks for codes 17
-       and 18 at fast_hot (trim, CI run). Open, in signoff/pending
-       (trim-range).
+     - 6.64 / 6.98 / 7.10 MHz at code 1000 (ring, CI run, extracted),
+       against LC resonances of 7.60 / 7.63 / 7.67 MHz (loopgain, same run),
+       slow_cold / tt / fast_hot. The ratio still moves with the drive,
+       because the drain is two-level. With the fixed cap that centres the
+       misses, the trim asks for code -1 at slow_cold and 14 at fast_hot
+       (trim, CI run, extracted). Open, in signoff/pending (trim-range).
+   * - R5
+     - The bank drawn from scaled squares (10, 14.1, 20 and 28.3 um): the
+       perimeter ratios break the binary weights, and no common centroid can
+       hold four sizes.
+     - high
+     - 1, 2, 4 and 8 instances of one 10 um cap_cmim unit (151.6 fF), drawn
+       as a 4 x 4 common-centroid array (15 units and one dummy) inside a
+       ring of 20 dummies; bit lines on Metal4 under the columns.
+     - bank_lsb on the extracted core at tt, slow_cold and fast_hot (bank
+       bench, signoff/hyaquad_core.toml); the planted fault that leaves one
+       via of each bit line out must fail LVS
+     - LSB 148.8 / 165.4 / 134.0 fF (tt / slow_cold / fast_hot) against 120
+       to 180 fF; bits 1, 2 and 3 weigh 2.1 to 4.7% more than 2, 4 and 8
+       LSBs, because the LSB's bottom plate keeps part of its weight when off
+       (bank bench, extracted). With the bottom-plate tracks 0.3 um apart in
+       the switches' channel the LSB read 180.8 fF at slow_cold, 15 fF of it
+       coupling to the tracks of bits 1 and 3; they are now 1.5 um apart. The
+       centroid of bit 0 lies 0.7 unit pitch from the array's centre, since
+       bit 0 and the inner dummy share the middle diagonal; bits 1, 2 and 3
+       sit at the centre. The fault fails LVS (signoff run, faults).
    * - R6
      - "V(i1,c) voltage is greater than specified by vmax" on the rppd
        filter resistors.
@@ -616,9 +649,9 @@ R5 (a bank of scaled squares) comes with the drawn bank.
      - high
      - Freewheel as the complement of the pulses, gate bootstrapped.
      - drv_excursion_mv in steady state at every corner
-     - In the IP no freewheel is built, and the two-level drains go 156 /
-       168 / 100 mV past the rails in steady state (ring, tt / slow_cold /
-       fast_hot). In the kit-device trial (K5) the drains stay within the
+     - In the IP no freewheel is built, and the two-level drains go 149 /
+       144 / 71 mV past the rails in steady state (ring, tt / slow_cold /
+       fast_hot, CI run, extracted). In the kit-device trial (K5) the drains stay within the
        rails at tt and fast_hot (0 mV) and go 329 mV past them at
        slow_cold, where the late comparators let a pulse overlap the
        freewheel's release.
@@ -673,9 +706,11 @@ shows it.
        between the cells.
      - hyaquad_core becomes the drawn cell, with DRC and LVS on the whole
        core and the ring and trim benches on its extracted netlist.
-     - the configuration of kind analog
-     - Not built yet; the rule stands in the drawn-core row of
-       signoff/pending.
+     - signoff/hyaquad_core.toml (kind analog); signoff/hyaquad.toml on the
+       extracted core
+     - DRC and LVS pass on the whole core, phase and drain wiring between the
+       stages included, and every bench of signoff/hyaquad.toml runs on its
+       extracted netlist (signoff run, CI).
    * - S2
      - A counter or probe on a ph pad adds 10 pF to a 13 pF tank and moves
        the frequency and the spacings it measures.
@@ -710,7 +745,8 @@ Crossings
 
 The shortest benches were run once outside CI at the crossings of the
 specification's ranges (``make crossings``, study/crossings.toml), on the
-schematic. The trim with all four inductors 3% high at ss and 3% low at ff was
+schematic, before the drawn core and with the earlier bias bench (whose stage
+gm the table quotes); they were not rerun since. The trim with all four inductors 3% high at ss and 3% low at ff was
 not run, because the nominal inductors already need codes outside the bank at
 fast_hot; 3% moves the frequency by 1.5%, about 3.4 more codes.
 
@@ -762,3 +798,90 @@ The ring works at every crossing. The loop-gain rows miss at the first
 crossing (1.74) as at slow_cold, and the frequency at code 1000 spreads from
 6.57 to 7.50 MHz across the crossings, since the capacitor corners add to the
 process spread.
+
+Schematic against extracted
+---------------------------
+
+Every difference of more than 1% between the schematic and the extracted core
+on the present sources, with its cause. Extracted figures come from the CI run
+(signoff run signoff/hyaquad.toml on the reduced extraction, and
+signoff/hyaquad_core.toml for the bank); schematic figures from ``signoff sim
+signoff/hyaquad.toml ... --schematic`` on the same sources, outside CI. The
+trimmed rows are not compared here: the fixed tuning cap is now sized for the
+drawn wiring, so the schematic rings 3.5 to 4.2% fast and its bank is clipped
+at 1111 at tt and fast_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 22 38
+
+   * - figure (bench)
+     - schematic, tt / slow_cold / fast_hot
+     - extracted, tt / slow_cold / fast_hot
+     - cause
+   * - ring frequency at code 1000 (ring)
+     - 7.249 / 6.919 / 7.348 MHz
+     - 6.983 / 6.643 / 7.101 MHz (-3.7 / -4.0 / -3.4%)
+     - Two parts. The drawn wiring adds 0.53 to 0.56 pF to each phase (ph0
+       534 fF, ph1 to ph3 about 555 fF): about 0.26 pF to vss from the
+       phase's shielded track in the shared channel and its spine, 52 fF to
+       vdd (19 fF on ph0, whose track is the lowest), 20 to 30 fF to each of
+       the bank's bottom-plate nets, 24 fF to the clamp gate and 19 fF to the
+       neighbouring phase. The node at the quadrature point grows from 12.43
+       to 13.17 pF at tt and the LC resonance falls 2.9%, from 7.858 to
+       7.634 MHz (loopgain). The rest is the stage: the gate nodes carry 44
+       to 45 fF (gn) and 57 to 58 fF (gp) of wiring on about 0.2 pF each, which lowers the
+       20 MHz gate pole and adds lag, and the ring falls from 0.923 to 0.915
+       of the LC resonance.
+   * - quadrature gain and its frequency (loopgain)
+     - 2.08 at 7.99 MHz / 1.74 at 6.86 / 2.47 at 9.23
+     - 2.02 at 7.30 MHz / 1.70 at 6.22 / 2.39 at 8.51 (-2.9 / -2.4 / -3.2%)
+     - The same gate wiring: the lower gate pole puts the 90-degree point
+       lower, where the tank's impedance is smaller, and the 23 fF of gn to
+       vss takes a part of the coupled swing.
+   * - in-phase gain (loopgain)
+     - 0.90 / 0.61 / 1.14
+     - 0.80 / 0.53 / 1.07 (-10 / -13 / -6%)
+     - The in-phase point sits near 20 MHz, on the gate pole, which the gate
+       wiring lowers. A gain, not a loss: the row moves towards its limit.
+   * - supply power at code 1000 (ring)
+     - 670 / 585 / 812 uW
+     - 707 / 618 / 845 uW (+5.6 / +5.7 / +4.0%)
+     - The tank carries 6% more capacitance at nearly the same swing, so its
+       reactive current, and the loss that it drives in the inductors and
+       the drivers, rise; the bias lines are the same in both. Not split
+       further.
+   * - efficiency at code 1000 (ring)
+     - 47.0 / 49.6 / 43.4%
+     - 46.3 / 49.1 / 43.1% (-1.4 / -1.0 / -0.6% of the figure)
+     - Same cause as the supply power.
+   * - start-up from en (ring)
+     - 1.10 / 1.71 / 0.78 us
+     - 1.33 / 1.87 / 0.83 us (+20 / +9 / +7%)
+     - Not split into its causes: the quadrature gain is 3% lower, and the
+       delay line that fires the preset (hold_rc) carries 30 fF of coupling to
+       fast.
+   * - drain excursion at shut-down (ring_shutdown)
+     - 24 / 27 / 23 mV
+     - 145 / 141 / 24 mV
+     - The shut-down races en's falling edge against hold: en carries 0.41
+       pF of wiring (95 fF of it to trim0_0) and hold 0.34 pF (90 fF to
+       fastb). Before the pmos was held off by holdb the extracted figure was
+       714 mV at tt (doc/failures/shutdown-hold-gap.md); what is left is
+       within the 300 mV limit and was not split further.
+   * - steady-state drain excursion (ring)
+     - 142 / 127 / 64 mV
+     - 149 / 144 / 71 mV (+5 / +13 / +11%)
+     - 72 to 82 fF of wiring on each drain, against the drain's own junctions.
+   * - bias start-up (bias)
+     - 0.67 / 0.93 / 0.64 us
+     - 0.74 / 0.97 / 0.73 us (+11 / +4 / +12%)
+     - vbn and vbp carry 356 and 415 fF of wiring on top of their four gates,
+       and the kick node 41 fF (24 fF to vbp).
+   * - bank bit weights (bank)
+     - +0.2 / +0.4 / +0.6% (bits 1, 2, 3, tt)
+     - +4.1 / +3.4 / +4.3% (tt)
+     - bit 0's bottom-plate net carries 43 fF of wiring, the most against its
+       unit, so while off it keeps the largest share of its unit and its
+       step is the smallest. The LSB itself is 150.0 fF on the schematic and
+       148.8 fF extracted at tt.

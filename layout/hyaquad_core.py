@@ -518,3 +518,5 @@ os.makedirs(os.path.dirname(OUT), exist_ok=True)
 layout.write(OUT)
 box = top.dbbox()
 print(f"hyaquad_core: {box.width():.1f} x {box.height():.1f} um, {box.width() * box.height():.0f} um2 -> {OUT}")
+print("blocks from the left, x from and to in um: "
+      + ", ".join(f"{left:.1f} to {right:.1f}" for left, right in stage_span))

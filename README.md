@@ -14,47 +14,62 @@ The signal travels round the ring against the clock order: stage k drives ph[k] 
 
 ## Results
 
-Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clone), all on the schematic (kit transistors with estimated wire loads and the board fixture). No layout has been drawn or extracted yet, and the behavioural model does not exist yet. Binding rows use codes trimmed at 27 C and 1.2 V for the corner's process and held at the corner's supply and temperature. Samples are 20 mismatch draws at tt, each with its own inductor values within 3%.
+Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clone). hyaquad_core is the drawn layout (layout/hyaquad_core.py), extracted by Magic through `signoff extract` and reduced by tools/lump.py; every row below runs on that extracted core. The detector (hyaquad_detector) and the wiring to the pads (hyaquad_wires.spice) are still schematics, which is why signoff labels the rows of benches that hold them "on the schematic". The behavioural model does not exist yet. Binding rows use codes trimmed at 27 C and 1.2 V for the corner's process and held at the corner's supply and temperature. Samples are 20 mismatch draws at tt, each with its own inductor values within 3%. The schematic column comes from `signoff sim ... --schematic` on the same sources, outside CI.
 
-| row | limit | tt | slow_cold | fast_hot | bench | status |
-|---|---|---|---|---|---|---|
-| function_typical, function (correct order from en) | at least 1 | 1 | 1 | 1 | ring | met |
-| function_two_phase (own row) | at least 1 | 1 | 1 | 1 | ring_two_phase | met |
-| shutdown_excursion (own row) | at most 300 mV | 145 | 29 | 141 | ring_shutdown | met |
-| bias_startup (own row) | at most 1 us | 0.30 | 0.34 | 0.27 | bias | met |
-| detector_buffer_phase_margin (own row) | at least 45 deg | 86.5 | 87.0 | 85.9 | detector_buffer | met |
-| detector_fout_frequency (own row) | 6.99 to 7.01 MHz | 7.000 | 7.000 | 7.000 | detector | met |
-| loop_gain | at least 2 | 2.01 | 1.69 | 2.38 | loopgain | pending |
-| inphase_mode | at most 1 | 0.87 | 0.59 | 1.12 | loopgain | pending |
-| efficiency | at least 60% | 46.5 | 50.5 | 43.7 | trim | pending |
-| efficiency_stretch | at least 70% at tt | 46.5 | | | trim | stretch, missed |
-| frequency | 6.86 to 7.14 MHz | 7.004 | 6.958 | 7.045 | trim | met |
-| spacing | at most 2 deg | 0.05 | 0.57 | 0.03 | trim | met |
-| spacing_mismatch (20 samples at tt) | at most 2 deg | worst 1.78 | | | trim | met |
-| trim_landed (20 samples at tt) | at most 0 | 0 in every sample | | | trim | met |
-| spread_before_trim (20 samples at tt) | at most 2 deg | worst 2.63 | | | trim | stretch, missed |
-| swing_high (each phase) | 95 to 105% | 118.0 | 121.8 | 114.5 | trim | pending |
-| swing_low (each phase) | -5 to 5% | -19.7 | -23.2 | -18.1 | trim | pending |
-| startup | at most 10 us | 1.10 | 1.71 | 0.66 | trim | met |
-| dc_power | at most 630 uW at tt | 683 | | | trim | pending |
-| detector_offset_01 ... _30 (sigma, 20 samples at tt) | at most 0.5 deg | 0.072, 0.088, 0.089, 0.088 | | | detector | met |
-| detector_settle (tester load) | at most 4 us | 2.78 | 3.28 | 2.29 | detector | met |
-| model_frequency | at most 1% | | | | model | pending, no model yet |
+| row | limit | tt | slow_cold | fast_hot | schematic (tt / slow_cold / fast_hot) | bench | status |
+|---|---|---|---|---|---|---|---|
+| function_typical, function (correct order from en) | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | ring | met |
+| function_two_phase (own row) | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | ring_two_phase | met |
+| shutdown_excursion (own row) | at most 300 mV | 145 | 141 | 24 | 24 / 27 / 23 | ring_shutdown | met |
+| bias_startup (own row) | at most 1 us | 0.74 | 0.97 | 0.73 | 0.67 / 0.93 / 0.64 | bias | met |
+| detector_buffer_phase_margin (own row) | at least 45 deg | 86.5 | 87.0 | 85.9 | detector is schematic in both | detector_buffer | met |
+| detector_fout_frequency (own row) | 6.99 to 7.01 MHz | 7.000 | 7.000 | 7.000 | detector is schematic in both | detector | met |
+| loop_gain | at least 2 | 2.02 | 1.70 | 2.39 | 2.08 / 1.74 / 2.47 | loopgain | pending |
+| inphase_mode | at most 1 | 0.80 | 0.53 | 1.07 | 0.90 / 0.61 / 1.14 | loopgain | pending |
+| efficiency | at least 60% | 46.5 | 51.2 | 42.3 | 45.5* / 49.6 / 42.3* | trim | pending |
+| efficiency_stretch | at least 70% at tt | 46.5 | | | 45.5* | trim | stretch, missed |
+| frequency | 6.86 to 7.14 MHz | 7.011 | 6.916 | 6.934 | 7.020* / 6.919 / 7.126* | trim | met |
+| spacing | at most 2 deg | 0.59 | 0.64 | 0.18 | 0.06* / 0.28 / 0.03* | trim | met |
+| spacing_mismatch (20 samples at tt) | at most 2 deg | worst 1.21 (sample 4) | | | worst 2.07* (sample 14; sample 9 stopped) | trim | met |
+| trim_landed (20 samples at tt) | at most 0 | 0 in every sample | | | 1 in every sample* | trim | met |
+| spread_before_trim (20 samples at tt) | at most 2 deg | worst 2.94 (sample 4) | | | | trim | stretch, missed |
+| swing_high (each phase) | 95 to 105% | 118.6 | 122.4 | 115.1 | 117.9 / 121.8 / 114.0 | trim | pending |
+| swing_low (each phase) | -5 to 5% | -20.8 | -24.4 | -19.0 | -19.6 / -23.1 / -17.5 | trim | pending |
+| startup | at most 10 us | 1.32 | 1.87 | 0.84 | 1.10 / 1.71 / 0.78 | trim | met |
+| dc_power | at most 630 uW at tt | 704 | | | 698* | trim | pending |
+| detector_offset_01 ... _30 (sigma, 20 samples at tt) | at most 0.5 deg | 0.072, 0.088, 0.089, 0.088 | | | detector is schematic in both | detector | met |
+| detector_settle (tester load) | at most 4 us | 2.78 | 3.28 | 2.29 | detector is schematic in both | detector | met |
+| model_frequency | at most 1% | | | | | model | pending, no model yet |
+| bank_lsb (signoff/hyaquad_core.toml, own row) | 120 to 180 fF | 148.8 | 165.4 | 134.0 | 150.0 at tt | bank | met |
 
-The ring and trim transients run for 8 us and judge the last 20 cycles. With that length the worst mismatch sample (sample 5) reads 1.78 degrees after trim, against 1.51 degrees with the 14 us transients of the previous run, so the margin of spacing_mismatch is now 0.22 degree; doc/held.txt still comes from 14 us transients. The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows, which now bound both sides, miss at every corner. At slow_cold and fast_hot the trim bench holds the code found at 27 C and 1.2 V for that process. At fast_hot the solver asks for codes 17 and 18, outside the bank, so the bank is clipped at 1111 and the run prints missed = 1 (codes: 1010 at tt, 0001 to 0010 at slow_cold). The trim range covers the inductor's 3% but not the capacitor corners as well. A three-level drive, timed by the ring, was studied on ideal switches and then built on kit devices as a trial outside the IP: 56 to 58% at tt with the phases within the rails, but its frequency at code 1000 spreads 17% over the corners and its phases overshoot at slow_cold, so it is not in the IP yet (doc/design.md, doc/design_review.rst).
+\* On the schematic the bank is clipped at 1111 (missed = 1): the fixed tuning cap is sized for the drawn wiring, which the schematic lacks, so the schematic rings 3.5 to 4.2% faster at code 1000 and cannot be trimmed down to 7 MHz at tt and fast_hot. Schematic sample 9 stopped at 6.57 us with a timestep too small on det_en; in CI the same sample completed on the extracted core. The schematic runs are `signoff sim signoff/hyaquad.toml ring ring_two_phase ring_shutdown loopgain bias trim --schematic` at tt (with its 20 samples) and at slow_cold and fast_hot (`--samples 0`), and the bank bench at tt, outside CI.
 
-A row marked pending is listed in `signoff/pending` with its figure and reason. `doc/design_review.rst` holds the review findings, the loss split and the attempts on each missed row, and `doc/design.md` the frequency plan and trim.
+The ring and trim transients run for 8 us and judge the last 20 cycles. The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows miss at every corner; efficiency and DC power miss for the same reason. The bias lines carry four times their first current so that the stage gates settle within 1 us of en (bias_startup), which costs 20 uW at rest at tt. At slow_cold the trim asks for code -1 on every bank, below 0000, so the bank is clipped at 0000 and the run prints missed = 1 (the corner's frequency, 6.92 MHz, and spacing still meet their rows); at fast_hot it lands on 1110, and at tt on 1000 0111 0111 0111. The bank spans about 8.4% of frequency and the ring at code 1000 spreads 7% over the corners, most of it the MIM spread. A three-level drive, timed by the ring, was studied on ideal switches and then built on kit devices as a trial outside the IP (doc/design.md, doc/design_review.rst).
+
+A row marked pending is listed in `signoff/pending` with its figure and reason. `doc/design_review.rst` holds the review findings, the loss split, the attempts on each missed row and the differences between the schematic and the extracted core, and `doc/design.md` the frequency plan, trim and bias.
+
+## Layout
+
+![hyaquad_core](doc/hyaquad_core.png)
+
+hyaquad_core is one cell drawn by one klayout.db script, `layout/hyaquad_core.py`, from the kit's PCells (`make layout` writes build/gds/hyaquad_core.gds; the GDS is not committed). It reads the schematic for each device's size and nets, places the devices in rows and wires them on Metal3 drops and Metal4 tracks; it has no general router. signoff/hyaquad_core.toml judges it as a configuration of kind analog at tt, slow_cold and fast_hot: zero DRC errors in the kit's deck, an LVS match, capacitance-only extraction, and one row of its own from a short AC bench (bank_lsb, the step of one bank-0 LSB at ph0: 148.8 / 165.4 / 134.0 fF against 120 to 180 fF). Its planted fault (tests/faults/bank_unit_open.patch) leaves out the via that joins the lowest unit of each bit line, and fails LVS.
+
+Area: 573.6 by 265.8 um, 152,476 um2 (hyaquad_core.area_um2 = 1.5248e+05, signoff run). The architecture's budget for the core is 0.06 mm2; the drawn core is 2.5 times that and misses it. Most of it is MIM: each stage holds 36 bank units of 10 um, two 36 um coupling caps and two 26 um clamp caps, and the rows are not folded around them.
+
+Floorplan, left to right: the four stages side by side at a pitch of about 117 um, drawn by the same code, so that each is a translated copy of the others but for the preset's kick devices in stages 0 and 2 (which make those 0.7 um wider), then the control block, about 105 um wide (bias reference and lines, enable, fast settle, preset and shut-down timing). Each stage stacks, from the bottom: its transistor row (output pair, gate control, fast-settle switches, clamps and, in stages 0 and 2, the preset devices), its resistor row (gate series and bias resistors, clamp gate resistors, gate caps and the fixed tuning cap), the two gate coupling caps, the two clamp coupling caps, and the bank: a 6 by 6 array of 10 um cap_cmim units whose inner 4 by 4 is the common-centroid array (15 units and one dummy) inside a ring of 20 dummies, with its eight switches beside it. Each row has a channel of Metal4 tracks above it, and nets that leave a stage climb Metal3 spines at its left edge. Under all blocks runs the shared channel of full-width tracks: the ports, the control nets, and each phase, each drain and each bias line between two vss shields, so that each phase sees the same neighbours. The extracted wiring on the phases is 534 / 555 / 555 / 553 fF (ph0 to ph3), on the drains 72 to 82 fF.
+
+`make lumped` runs `signoff extract` and then tools/lump.py, which merges parallel fingers into one device with m, grounds couplings under 1 fF on vss on both nets and drops the resistor bodies, whose capacitance the kit's resistor model holds (525 devices to 321, 2214 capacitors to 493, 9.13 pF to 8.93 pF). signoff/hyaquad.toml simulates that netlist (`extracted = "build/lumped/hyaquad_core.spice"`); signoff/hyaquad_core.toml simulates Magic's netlist as it is. At tt the reduced netlist ran the ring at 6.970 MHz against 6.968 MHz on Magic's netlist, in 78 s against 193 s. One 8 us ring transient at tt on the reduced netlist takes 77 s of CPU (user time of `signoff sim signoff/hyaquad.toml ring --corner tt`, its post script included).
 
 ## Blocks
 
 | cell | contents |
 |---|---|
-| hyaquad_driver | split-gate pair (20 um / 60 um), coupling caps, gate pole near 20 MHz, bias resistors, gate pull-off and hold switches |
-| hyaquad_bias | constant-gm reference on rppd with its start-up, 1/10 replicas of the pair, decoupling, enable |
+| hyaquad_driver | split-gate pair (20 um / 60 um), coupling caps, gate pole near 20 MHz, bias resistors, fast-settle switches to the bias lines, gate pull-off and hold switches |
+| hyaquad_bias | constant-gm reference on rppd with its start-up, 2/5 replicas of the pair fed 16 times the core current, decoupling, enable |
 | hyaquad_clamp | nmos and pmos clamps gated from the opposite phase through cap_cmim, gates resting at the rails |
 | hyaquad_bank | binary cap_cmim bank of 150 fF units with bottom-plate switches, and the fixed tuning cap |
 | hyaquad_detector | inverter slicers, XOR gates, two-section rppd/cap_cmim low-pass filters, a single-stage buffer on each output and the fout counter output, power-gated by det_en |
-| hyaquad_core | the ring, the bias, the preset and the shut-down timing |
+| hyaquad_core | the ring, the bias, the fast settle, the preset and the shut-down timing; the drawn cell (layout/hyaquad_core.py) |
 | hyaquad | core, detector and estimated wire loads (hyaquad_wires.spice) |
 
 ## Ports
@@ -72,7 +87,7 @@ A row marked pending is listed in `signoff/pending` with its figure and reason. 
 
 ## Verification
 
-The specification asks for no synthesised logic (enable and trim are static pins), so there is no logic bench and no planted logic fault. The planted circuit fault (`tests/faults/filter_cap_typo.patch`) draws the first detector filter capacitor at ten times its area and must fail the detector settling row.
+The specification asks for no synthesised logic (enable and trim are static pins), so there is no logic bench and no planted logic fault. The planted circuit fault (`tests/faults/filter_cap_typo.patch`) draws the first detector filter capacitor at ten times its area and must fail the detector settling row. The planted layout fault (`tests/faults/bank_unit_open.patch`, in signoff/hyaquad_core.toml) leaves out, in the layout script, the via that joins the lowest unit of each bank bit line, and must fail LVS. Both are caught (CI run).
 
 | bench | kind | prints |
 |---|---|---|
@@ -82,14 +97,15 @@ The specification asks for no synthesised logic (enable and trim are static pins
 | loopgain | deck, AC, stages 0 and 2 with their ring loads, driven in antiphase (rotating modes) and in phase (even modes) | quad_gain, reverse_gain, inphase_gain, antiphase_gain with their frequencies, node_pf, lc_freq_mhz |
 | detector | deck, trapezoids from 1.7 kOhm at exactly 90 degrees, tester loads on the outputs and 10 pF on fout | offset01_deg ... offset30_deg, settle_us, gain_mv_per_deg, load_change_ff, fout_freq_mhz |
 | detector_buffer | deck, AC, one output buffer with the tester load | buffer_pm_deg |
-| bias | deck, en rising, four stage pairs on the lines | bias_start_us, stage_current_ua, stage_gm_ms, bias_power_uw |
+| bias | deck, the whole core with en rising, phases at mid-rail, drain 1 on vss and drain 3 on vdd | bias_start_us, stage_pmos_ua, stage_nmos_ua, drain_imbalance_ua, rest_power_uw, off_nw |
+| bank (signoff/hyaquad_core.toml) | deck, AC at 7 MHz on five cores, one code of bank 0 each, ring off | lsb_ff, bit1_ff ... bit3_ff, weight errors, node_pf |
 | trim | command (tools/trim_bench.py): characterisation at code 1000 with the detector on and the frequency counted on fout, solved codes, a verifying run, the codes held at the corner | freq_mhz, spacing_err_deg, spread_deg, eff_pct, power_uw, swing_high_pct and swing_low_pct for each phase, startup_us, missed |
 
-The measurement scripts in `tools/` (numpy) have pytest tests in `tests/` on signals with known answers.
+The measurement scripts in `tools/` (numpy) and the netlist reduction (tools/lump.py) have pytest tests in `tests/` on inputs with known answers.
 
 ## Running
 
-The project needs `signoff`, the sign-off command of this workplace, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
+The project needs `signoff`, the sign-off command of this workplace, together with ngspice, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Today the run ends `SIGNOFF OPEN`, because the rows in `signoff/pending` are not met yet.
 
 Set-up:
 
@@ -98,12 +114,12 @@ apt-get update && apt-get install -y make patch
 python3 -m pip install numpy scipy pytest matplotlib
 ```
 
-Test command (pytest, then `signoff run` on every configuration in `signoff/`):
+Test command (pytest, then the layout and its reduced extraction, then `signoff run` on every configuration in `signoff/`):
 
 ```
 make test
 ```
 
-A whole CI run (`.ci/run`) took 1273 s on 8 cores.
+A whole CI run (`.ci/run` on a clean clone) took 1751 s on 8 cores.
 
-Other targets: `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` applies the kit-device trial of the three-level drive (`study/three_level_kit/drive.patch`) to a copy of the sources and runs the ring, two-phase, shut-down and loop-gain benches there (`doc/three_level_kit.txt`).
+Other targets: `make layout` draws the core, `make lumped` draws, extracts and reduces it, `make png` rewrites `doc/hyaquad_core.png` (tools/layout_png.py), `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` applies the kit-device trial of the three-level drive (`study/three_level_kit/drive.patch`) to a copy of the sources and runs the ring, two-phase, shut-down and loop-gain benches there (`doc/three_level_kit.txt`). The trial's patch was written against the sources before the fast settle and no longer applies, so `make trial` now stops at the patch; `make sweep` and `make losses` run schematic blocks and were not rerun since the drawn core.
