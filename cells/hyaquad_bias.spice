@@ -30,13 +30,15 @@ xcore_mirror ng pg vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=9.36u pd=
 * rests near 43 uA at tt, for a quadrature gain near 2, because its drain
 * sits at mid-rail and the replica's at one Vgs. 16, not 4: while the
 * core's fast settle ties the four stage gates (about 8 pF) to the line,
-* 11 uA at tt (about 4 uA at slow_cold) brings them within 5% inside 1 us
+* 11 uA at tt brings them within 5% inside 1 us
 * of en at every corner (bias bench); it costs 20 uW at rest at tt
 xfeed_n vbn pg vdd vdd sg13_lv_pmos w=64u l=2u ng=16 as=13.4p ad=12.2p ps=85.4u pd=76.2u
 xrepn vbn vbn vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.2p ad=1.6p ps=13.8u pd=8.8u
 
 * pmos line
-* wider than 2/5 of the stage pmos (60 um) for equal nmos and pmos rest current
+* a little under 2/5 of the stage pmos (60 um), for nearly equal nmos and pmos
+* rest current: a drain at mid-rail takes 2.2 / 3.7 / 7.6 uA of their difference
+* at tt / slow_cold / fast_hot (bias bench, extracted)
 xfeed_p vbp ng vss vss sg13_lv_nmos w=64u l=2u ng=16 as=13.4p ad=12.2p ps=85.4u pd=76.2u
 xrepp vbp vbp vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=4 as=6.0p ad=4.4p ps=34.2u pd=23.3u
 

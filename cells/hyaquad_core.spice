@@ -67,7 +67,8 @@ xhd_p hold_d hold_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 * fast = nor(not en, delayed not en): high from en rising until the
 * shut-down delay line has run out, about 1 us, when the preset kicks; it
 * ties the stage gates to the bias lines (hyaquad_driver). Both edges that
-* end it are slowed to about 50 ns by a weak device into 0.3 pF, so that the
+* end it are slowed by a weak device into 0.3 pF (fast falls over 70 to 100 ns,
+* fastb rises over 210 to 250 ns, bias bench, extracted), so that the
 * switches' charge goes back into the lines as they open instead of a
 * 10 ns step of 15 mV on the gates
 xf_p1 f_x enb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

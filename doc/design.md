@@ -21,7 +21,7 @@ The trim bench runs the ring at code 1000 with the detector on, at 27 C and 1.2 
 
 ## Start-up and shut-down
 
-With en low the bias lines sit at the rails, every gate is pulled off and nothing draws current. When en rises the reference starts from its kick, and for about 1 us (until the shut-down delay line has run out) switches tie each stage gate to its bias line (fast in hyaquad_core, xfastn and xfastp in hyaquad_driver), so that the gates do not have to charge through their 250 kOhm resistors: each gate carries about 2.1 pF of coupling, a 0.6 us pole. The signals that open the switches change over about 50 ns, so the switches' charge goes back into the lines. About 1 us after en, once the gates are biased, the preset pulls drv0 down and drv2 up for a quarter period. When en falls, hold rises and, on the same edge, pulls each pmos gate to vdd and each nmos gate to vdd, so that the tanks ring down into the loads for about 1 us; a weak switch then turns the nmos off over about 0.5 us.
+With en low the bias lines sit at the rails, every gate is pulled off and nothing draws current. When en rises the reference starts from its kick, and for about 1 us (until the shut-down delay line has run out) switches tie each stage gate to its bias line (fast in hyaquad_core, xfastn and xfastp in hyaquad_driver), so that the gates do not have to charge through their 250 kOhm resistors: each gate carries about 2.1 pF of coupling, a 0.6 us pole. The signals that open the switches change slowly (fast falls over 70 to 100 ns and fastb rises over 210 to 250 ns at tt and slow_cold, bias bench, extracted), so the switches' charge goes back into the lines. About 1 us after en, once the gates are biased, the preset pulls drv0 down and drv2 up for a quarter period. When en falls, hold rises and, on the same edge, pulls each pmos gate to vdd and each nmos gate to vdd, so that the tanks ring down into the loads for about 1 us; a weak switch then turns the nmos off over about 0.5 us.
 
 ## Bias
 
