@@ -120,6 +120,6 @@ Test command (pytest, then the layout and its reduced extraction, then `signoff 
 make test
 ```
 
-A whole CI run (`.ci/run` on a clean clone) took 1751 s on 8 cores.
+Two whole CI runs (`.ci/run` on a clean clone, with the same figures) took 1751 s and 1602 s on 8 cores.
 
 Other targets: `make layout` draws the core, `make lumped` draws, extracts and reduces it, `make png` rewrites `doc/hyaquad_core.png` (tools/layout_png.py), `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` applies the kit-device trial of the three-level drive (`study/three_level_kit/drive.patch`) to a copy of the sources and runs the ring, two-phase, shut-down and loop-gain benches there (`doc/three_level_kit.txt`). The trial's patch was written against the sources before the fast settle and no longer applies, so `make trial` now stops at the patch; `make sweep` and `make losses` run schematic blocks and were not rerun since the drawn core.
