@@ -65,7 +65,8 @@ xhd_n hold_d hold_rc vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.
 xhd_p hold_d hold_rc vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * fast = nor(not en, delayed not en): high from en rising until the
-* shut-down delay line has run out, about 1 us, when the preset kicks; it
+* shut-down delay line has run out, 1.1 us at tt and 1.8 us at slow_cold
+* (bias bench, extracted), when the preset kicks; it
 * ties the stage gates to the bias lines (hyaquad_driver). Both edges that
 * end it are slowed by a weak device into 0.3 pF (fast falls over 70 to 100 ns,
 * fastb rises over 210 to 250 ns, bias bench, extracted), so that the

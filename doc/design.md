@@ -21,7 +21,7 @@ The trim bench runs the ring at code 1000 with the detector on, at 27 C and 1.2 
 
 ## Start-up and shut-down
 
-With en low the bias lines sit at the rails, every gate is pulled off and nothing draws current. When en rises the reference starts from its kick, and for about 1 us (until the shut-down delay line has run out) switches tie each stage gate to its bias line (fast in hyaquad_core, xfastn and xfastp in hyaquad_driver), so that the gates do not have to charge through their 250 kOhm resistors: each gate carries about 2.1 pF of coupling, a 0.6 us pole. The signals that open the switches change slowly (fast falls over 70 to 100 ns and fastb rises over 210 to 250 ns at tt and slow_cold, bias bench, extracted), so the switches' charge goes back into the lines. About 1 us after en, once the gates are biased, the preset pulls drv0 down and drv2 up for a quarter period. When en falls, hold rises and, on the same edge, pulls each pmos gate to vdd and each nmos gate to vdd, so that the tanks ring down into the loads for about 1 us; a weak switch then turns the nmos off over about 0.5 us.
+With en low the bias lines sit at the rails, every gate is pulled off and nothing draws current. When en rises the reference starts from its kick, and until the shut-down delay line has run out (1.1 us at tt, 1.8 us at slow_cold, bias bench, extracted) switches tie each stage gate to its bias line (fast in hyaquad_core, xfastn and xfastp in hyaquad_driver), so that the gates do not have to charge through their 250 kOhm resistors: each gate carries about 2.1 pF of coupling, a 0.6 us pole. The signals that open the switches change slowly (fast falls over 70 to 100 ns and fastb rises over 210 to 250 ns at tt and slow_cold, bias bench, extracted), so the switches' charge goes back into the lines. About 1 us after en, once the gates are biased, the preset pulls drv0 down and drv2 up for a quarter period. When en falls, hold rises and, on the same edge, pulls each pmos gate to vdd and each nmos gate to vdd, so that the tanks ring down into the loads for about 1 us; a weak switch then turns the nmos off over about 0.5 us.
 
 ## Bias
 
@@ -35,7 +35,7 @@ The bias bench runs the whole core with its phases held at mid-rail, drain 1 on 
 | stage 3 nmos, Vds = vdd | 69.4 uA | 46.9 uA | 103.5 uA | bias, CI run, extracted |
 | start-up from en, both within 5% | 0.74 us | 0.97 us | 0.73 us | bias, CI run, extracted |
 | start-up from en, both within 5% | 0.67 us | 0.93 us | 0.64 us | bias, schematic |
-| core supply at rest (drains 0 and 2 at mid-rail) | 229 uW | 122 uW | 396 uW | bias, CI run, extracted |
+| core supply at rest, drains 0 and 2 at mid-rail, 1 on vss, 3 on vdd | 229 uW | 122 uW | 396 uW | bias, CI run, extracted |
 
 The quadrature gain still spreads 1.41 times over the corners (2.02 / 1.70 / 2.39, loopgain, CI run, extracted), so the loop-gain rows stay open (doc/design_review.rst).
 
