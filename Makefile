@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RING := build/signoff/hyaquad.sim.ring/spec/ring/tt
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,ff_hot_high_wcs,ss_cold_high
 
-.PHONY: all layout lumped png sim sweep losses crossings held study trial test pytest signoff clean
+.PHONY: all layout lumped png sim model losses crossings held study trial test pytest signoff clean
 
 all: test
 
@@ -30,9 +30,9 @@ sim:
 	signoff sim signoff/hyaquad.toml ring --corner tt
 	python3 tools/plot_phases.py $(RING)/ring.dat doc/ring_phases.png
 
-# per-LSB steps for the trim (writes benches/trim_steps.json)
-sweep:
-	python3 tools/bank_sweep.py
+# block runs, the model in Icarus and its own transistor ring at tt
+model:
+	signoff sim signoff/hyaquad.toml model --corner tt --out build/model
 
 # loss split at tt and fast_hot (writes doc/losses.txt)
 losses:

@@ -105,3 +105,20 @@ def test_held_extremes_are_the_specification_ends():
 def test_unknown_option_fails():
     with pytest.raises(SystemExit):
         trim_bench.main(["--held"])
+
+
+def test_model_parameters_from_a_known_ring():
+    from tests.test_stage import ring_data
+
+    data, _ = ring_data(g=520e-6, c=14.3e-12, cycles=24)
+    data["i(vmid)"] = np.zeros_like(data["time"])
+    steps = [[150e-15 * 2 ** bit for bit in range(4)] for _ in range(4)]
+    # detector readings 2 mV above and below their phases' own 90 degrees
+    readings = np.array([0.602, 0.598, 0.600, 0.600])
+    params, freq = trim_bench.model_parameters(data, 1.2, [33e-6] * 4, steps, readings)
+    assert freq == pytest.approx(7e6, rel=1e-4)
+    assert params["C0_1"] == pytest.approx(14.3e-12 - 1.2e-12, rel=1e-3)
+    assert params["G3"] == pytest.approx(520e-6, rel=1e-3)
+    assert params["DOFF01"] == pytest.approx(0.002, abs=2e-5)
+    assert params["DOFF12"] == pytest.approx(-0.002, abs=2e-5)
+    assert params["DC2_3"] == 1.2e-12

@@ -1,4 +1,4 @@
-"""Trim bench: characterise at code 1000, solve the codes, verify and hold"""
+"""Trim bench: characterise at code 1000, trim on the model, verify and hold"""
 import argparse
 import json
 import os
@@ -12,10 +12,9 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools import phases, power, trim, waves
+from tools import phases, power, stage, trim_sequence, waves
 
 ROOT = Path(__file__).resolve().parents[1]
-STEPS = ROOT / "benches" / "trim_steps.json"
 INDUCTOR = 33e-6
 TOLERANCE = 0.03
 F_TARGET = 7e6
@@ -27,7 +26,10 @@ CYCLES = 20
 MIDDLE = (8, 8, 8, 8)
 PHASES = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)"]
 DETECTORS = ["v(det01)", "v(det12)", "v(det23)", "v(det30)"]
+RING_COLUMNS = PHASES + ["v(en)", "i(vdd)", "i(vmid)"]
 LIMITS = {"spacing_deg": 2.0, "f_low": 6.86e6, "f_high": 7.14e6}
+DRAINS = ["v(drv0)", "v(drv1)", "v(drv2)", "v(drv3)"]
+CURRENTS = ["i(l.xboard0.lind)", "i(l.xboard1.lind)", "i(l.xboard2.lind)", "i(l.xboard3.lind)"]
 # supply and temperature ends at which landed codes are held again (--held-extremes)
 EXTREMES = ((1.08, -20.0), (1.32, 85.0))
 
@@ -106,7 +108,8 @@ def deck(header_path, netlist_path, codes, detector_on, values, data_path):
     ]
     for k, value in enumerate(values):
         lines.append(f"xboard{k} drv{k} ph{k} mid hyaquad_board lind={value:.6e}")
-    saved = PHASES + ["v(en)", "i(vdd)", "i(vmid)"] + (DETECTORS + ["v(fout)"] if detector_on else [])
+    saved = PHASES + ["v(en)", "i(vdd)", "i(vmid)"] + (DETECTORS + ["v(fout)"] + DRAINS + CURRENTS
+                                                        if detector_on else [])
     lines += [
         ".save " + " ".join(saved),
         f".tran 2n {STOP_US}u",
@@ -122,7 +125,7 @@ def deck(header_path, netlist_path, codes, detector_on, values, data_path):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, text, columns):
+def simulate(folder, name, text, columns, scale="time"):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
@@ -131,7 +134,7 @@ def simulate(folder, name, text, columns):
     report = log.read_text()
     if status.returncode != 0 or re.search(r"^\s*Error", report, flags=re.M | re.I):
         raise BenchError(f"ngspice failed in {name}; see {log}")
-    return waves.load(folder / f"{name}.dat", columns)
+    return waves.load(folder / f"{name}.dat", columns, scale=scale)
 
 
 def readings(data, vdd):
@@ -166,13 +169,37 @@ def ring_figures(data, vdd):
     }
 
 
-def sensitivity():
-    try:
-        table = json.loads(STEPS.read_text())
-        steps = [table["s01_deg"], table["s12_deg"], table["s23_deg"], table["freq_hz"]]
-    except (OSError, ValueError, KeyError) as error:
-        raise BenchError(f"{STEPS}: {error}") from None
-    return trim.matrix_from_sweep(steps)
+def series_resistance(inductance):
+    """Board inductor's series resistance, Q = 30 at 7 MHz, as in the fixture."""
+    return 2 * np.pi * 7e6 * inductance / 30
+
+
+def model_parameters(data, vdd, values, steps, detected_v):
+    """The sample's model from its characterisation run at code 1000.
+
+    Each stage's delay and node admittance come from the fundamentals of its
+    input, drain and phase with the board's own inductors; the bank steps
+    from the AC run; the detector offsets from the readings against the
+    phases' own spacings.
+    """
+    t = data["time"]
+    edges = phases.last_edges(t, data[PHASES[0]], vdd, CYCLES)
+    freq = CYCLES / (edges[-1] - edges[0])
+    resistances = [series_resistance(value) for value in values]
+    result = stage.characterise(t, data, vdd, freq, edges[0], CYCLES, values, resistances, free=range(4))
+    ph = result["phases"]
+    params = {"VDD": vdd, "KDRV": result["kdrv"], "VHI": result["vhi"], "VLO": result["vlo"], "PINT": result["pint"]}
+    for k in range(4):
+        lag = np.degrees(np.angle(ph[k] / ph[(k + 1) % 4])) % 360
+        params.update({
+            f"L{k}": values[k], f"RL{k}": resistances[k], f"G{k}": result["g"][k], f"TAU{k}": result["tau"][k],
+            # code 1000 holds bit 3 alone
+            f"C0_{k}": result["c"][k] - steps[k][3],
+            f"DOFF{('01', '12', '23', '30')[k]}": detected_v[k] - vdd * lag / 180,
+        })
+        for bit in range(4):
+            params[f"DC{k}_{bit}"] = steps[k][bit]
+    return params, freq
 
 
 def held_extremes(folder, header_text, netlist, codes, values):
@@ -189,38 +216,50 @@ def held_extremes(folder, header_text, netlist, codes, values):
 
 
 def run(environment, extremes=False):
+    from tools import model_bench
+
     folder = Path(environment["SIGNOFF_DIR"])
     header_text = Path(environment["SIGNOFF_HEADER"]).read_text()
     netlist = Path(environment["SIGNOFF_NETLIST"])
     corner_vdd = float(environment["SIGNOFF_VDD"])
     corner_temp = float(environment["SIGNOFF_TEMP"])
     values = inductors(environment.get("SIGNOFF_SEED"))
-    matrix = sensitivity()
 
     trimmed_header = folder / "header_trim.spice"
     trimmed_header.write_text(conditions(header_text, TRIM_TEMP, TRIM_VDD))
     corner_header = folder / "header_corner.spice"
     corner_header.write_text(conditions(header_text))
 
+    # bank steps of this sample, AC at 27 C and 1.2 V
+    names = [f"cap{index}_{k}" for index in range(len(model_bench.CODES)) for k in range(4)]
+    data = simulate(folder, "bank", model_bench.bank_deck(trimmed_header, netlist), names, scale="frequency")
+    _, steps = model_bench.bank_steps(data)
+
     # characterisation at code 1000, detector on
-    columns = PHASES + ["v(en)", "i(vdd)", "i(vmid)"]
+    columns = RING_COLUMNS
     text = deck(trimmed_header, netlist, MIDDLE, True, values, "characterise.dat")
-    data = simulate(folder, "characterise", text, columns + DETECTORS + ["v(fout)"])
+    data = simulate(folder, "characterise", text, columns + DETECTORS + ["v(fout)"] + DRAINS + CURRENTS)
     t = data["time"]
     ph = [data[name] for name in PHASES]
     if not phases.correct_order(t, ph, TRIM_VDD, CYCLES):
         raise BenchError("characterisation run is not in the order ph0, ph1, ph2, ph3")
     before = phases.spacings(t, ph, TRIM_VDD, CYCLES)
-    detected = spacings_from_detector(readings(data, TRIM_VDD))
+    detected_v = readings(data, TRIM_VDD)
+    detected = spacings_from_detector(detected_v)
     # the tester's counter on fout, loaded as on the tester
-    freq = phases.frequency(t, data["v(fout)"], TRIM_VDD, CYCLES)
-    measured = [detected[0], detected[1], detected[2], freq]
-    answer = trim.solve(matrix, measured, F_TARGET, MIDDLE)
+    counted = phases.frequency(t, data["v(fout)"], TRIM_VDD, CYCLES)
+
+    # the tester's sequence on this sample's model
+    params, freq = model_parameters(data, TRIM_VDD, values, steps, detected_v)
+    try:
+        sequence = trim_sequence.run_sequence(folder / "sequence", params)
+    except ValueError as error:
+        raise BenchError(f"trim sequence: {error}") from None
 
     # verify at 27 C and 1.2 V
-    text = deck(trimmed_header, netlist, answer.codes, False, values, "verify.dat")
+    text = deck(trimmed_header, netlist, sequence.codes, False, values, "verify.dat")
     verify = ring_figures(simulate(folder, "verify", text, columns), TRIM_VDD)
-    missed = answer.missed
+    missed = sequence.missed
     if verify["spacing_err_deg"] > LIMITS["spacing_deg"]:
         missed = 1
     if not LIMITS["f_low"] <= verify["freq_mhz"] * 1e6 <= LIMITS["f_high"]:
@@ -230,26 +269,33 @@ def run(environment, extremes=False):
     if corner_temp == TRIM_TEMP and corner_vdd == TRIM_VDD:
         held = verify
     else:
-        text = deck(corner_header, netlist, answer.codes, False, values, "held.dat")
+        text = deck(corner_header, netlist, sequence.codes, False, values, "held.dat")
         held = ring_figures(simulate(folder, "held", text, columns), corner_vdd)
 
     notes = [
         "inductors_uh: " + " ".join(f"{value * 1e6:.3f}" for value in values),
-        "codes: " + " ".join(f"{code:04b}" for code in answer.codes),
-        "solved: " + " ".join(str(code) for code in answer.unclipped),
-        "detector_spacings_deg: " + " ".join(f"{value:.3f}" for value in detected),
+        "characterised: %.4f MHz on ph0, %.4f MHz counted on fout; detector spacings %s deg" % (
+            freq / 1e6, counted / 1e6, " ".join(f"{value:.3f}" for value in detected)),
+        "model: tau_ns %s, c0_pf %s, g_us %s" % (
+            " ".join(f"{params[f'TAU{k}'] * 1e9:.3f}" for k in range(4)),
+            " ".join(f"{params[f'C0_{k}'] * 1e12:.3f}" for k in range(4)),
+            " ".join(f"{params[f'G{k}'] * 1e6:.1f}" for k in range(4))),
     ]
-    if answer.reason:
-        notes.append("outside the bank: " + answer.reason)
+    notes += [line for line in sequence.lines if line.startswith(("read ", "step ", "miss:"))]
+    notes.append("codes: " + " ".join(f"{code:04b}" for code in sequence.codes))
+    notes.append(f"tester: {len(sequence.reads)} reads, {len(sequence.steps)} steps, "
+                 f"{sequence.test_time_us:g} us")
     figures = dict(held)
     if extremes:
-        errors = held_extremes(folder, header_text, netlist, answer.codes, values)
+        errors = held_extremes(folder, header_text, netlist, sequence.codes, values)
         for (vdd, temp), error in errors.items():
             notes.append(f"held at {vdd:g} V and {temp:g} C: spacing_err_deg {error:.4g}")
         figures["spacing_err_deg"] = max([held["spacing_err_deg"], *errors.values()])
     figures["spread_deg"] = phases.spacing_error(before)
     figures["verify_freq_mhz"] = verify["freq_mhz"]
     figures["verify_spacing_err_deg"] = verify["spacing_err_deg"]
+    figures["reads"] = len(sequence.reads)
+    figures["steps"] = len(sequence.steps)
     figures["missed"] = missed
     return notes, figures
 
