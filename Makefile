@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RING := build/signoff/hyaquad.sim.ring/spec/ring/tt
 CROSSINGS := ss_cold_low_bcs,ff_hot_low,ff_hot_high_wcs,ss_cold_high
 
-.PHONY: all layout lumped png sim model losses crossings held study trial test pytest signoff clean
+.PHONY: all layout lumped png sim model datasheet losses crossings held study trial test pytest signoff clean
 
 all: test
 
@@ -33,6 +33,10 @@ sim:
 # block runs, the model in Icarus and its own transistor ring at tt
 model:
 	signoff sim signoff/hyaquad.toml model --corner tt --out build/model
+
+# datasheet tables from the last signoff run (writes doc/datasheet_tables.md)
+datasheet:
+	python3 tools/datasheet.py
 
 # loss split at tt and fast_hot (writes doc/losses.txt)
 losses:

@@ -64,26 +64,31 @@ two on the present sources.
    * - 4
      - The trim could not see the frequency: the readings add to 2 vdd.
      - high
-     - Spacings s_k = 360 d_k / sum(d); frequency from the waveform; three
-       spacings and the frequency solved for four codes.
-     - trim bench at every corner and 20 samples; tests of the solver
-     - The trim lands every sample at tt: worst spacing error 1.21 degree
-       over 20 samples (sample 4), missed = 0 in each (trim, CI run,
-       extracted, frequency counted on fout). At tt the frequency is 7.011
-       MHz. Held at slow_cold and fast_hot it is 6.916 and 6.934 MHz, but at
-       slow_cold the solver asks for code -1, below the bank.
+     - Spacings s_k = 360 d_k / sum(d); frequency counted on a phase; the
+       tester's sequence steps the four codes on the sample's model and
+       iterates on its readings, and one transistor run verifies the landed
+       code.
+     - trim bench at every corner and 20 samples; tests of the sequence on
+       the model with known offsets
+     - Every sample at tt lands in one to three reads of 4 us: worst spacing
+       error 1.54 degree (sample 19), frequency 6.980 to 7.022 MHz, missed =
+       0 in each (trim, CI run, extracted). The nominal runs land on 1000 x4
+       at tt, 0000 x4 at slow_cold (the end of the bank) and 1101 x4 at
+       fast_hot, held at 6.983 / 6.916 / 6.962 MHz.
    * - 5
      - The large-signal ring runs below the LC resonance.
      - medium
      - Ratio measured, then 33 uH and a 0.8 pF fixed cap chosen; per-LSB steps
        from a large-signal bank sweep.
-     - ring freq_mhz; loopgain lc_freq_mhz; make sweep
+     - ring freq_mhz; loopgain lc_freq_mhz; model bench
      - The ring runs at 6.98 MHz at code 1000 (ring, CI run, extracted)
        against an LC resonance of 7.63 MHz (13.2 pF at ph0, loopgain, CI
-       run, extracted), a ratio of 0.91. One LSB of bank 0 moves s01 by
-       -0.40 degree and the frequency by -7.7 kHz (make sweep, first cut,
-       schematic, not rerun). The bank covers the inductor's 3% but not the
-       cap_cmim corners as well.
+       run, extracted), a ratio of 0.91. The model bench explains it: in the
+       running ring the clamps and junctions add 1.0 to 1.5 pF to each node
+       and raise its conductance to about 530 uS at tt. One LSB of bank 0
+       moves s01 by -0.50 degree and the frequency by -0.116% at tt (model,
+       extracted). The bank covers the inductor's 3% and the process at tt
+       and ff, and ss sits at its end (0000).
    * - 6
      - Detector settling: equal sections load each other.
      - medium
@@ -885,3 +890,60 @@ at 1111 at tt and fast_hot.
        unit, so while off it keeps the largest share of its unit and its
        step is the smallest. The LSB itself is 150.0 fF on the schematic and
        148.8 fF extracted at tt.
+
+Model against the transistors
+-----------------------------
+
+The model bench (tools/model_bench.py) takes each stage's driver delay and
+large-signal node from the ring opened at ph1 and held by a source with the
+ring's own shape, and the bank steps from an AC run, then compares the model
+at code 1000 with a transistor ring of its own (model bench, CI run,
+extracted core, tt / slow_cold / fast_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - figure
+     - model
+     - transistor ring
+     - note
+   * - frequency
+     - 6.9945 / 6.6645 / 7.1114 MHz
+     - 6.9833 / 6.6432 / 7.1009 MHz
+     - freq_err_pct 0.16 / 0.32 / 0.15 against 1
+   * - efficiency
+     - 47.1 / 50.2 / 44.7%
+     - 46.3 / 49.1 / 43.1%
+     - the clamps' share returned to the rails is estimated from their levels
+   * - supply power
+     - 700 / 618 / 819 uW
+     - 707 / 618 / 845 uW
+     -
+   * - highest level of a phase
+     - 118.6 / 123.3 / 114.6% of vdd
+     - 118.7 / 123.3 / 114.7%
+     -
+   * - lowest level of a phase
+     - -20.9 / -25.6 / -18.6% of vdd
+     - -20.8 / -25.3 / -18.6%
+     -
+   * - start-up from en
+     - 1.30 / 1.95 / 0.83 us
+     - 1.33 / 1.87 / 0.83 us
+     - the model takes the preset's delay from the opened ring and grows
+       with the tank's 2C/G
+
+Two things are known to be short in the model. Opened at ph1, the stages
+read a driver delay of 3.30 to 3.36 ns at tt against 3.36 to 3.42 ns in the
+closed ring (fundamentals of a ring bench run at tt, extracted), which is
+most of the model's 0.16% at tt. On the
+mismatch samples the model's step of one LSB on its own spacing is about 25%
+larger than the transistors' (sample 2 at tt: +1.07 against +0.86 degree
+for two LSB on bank 2), because the bank steps come from a small-signal AC
+run with the ring off. The tester's sequence iterates on the model's
+readings, so this error, and the difference of up to 0.8 degree between the
+rising-edge spacings of the row and the detector's two-edge average, are
+what separate the model's landing (within 0.5 degree) from the verifying
+run's (up to 1.54 degree, sample 19).
+

@@ -45,7 +45,10 @@ module hyaquad_tb;
   real target [0:3];
   real settled_ns [0:3];
   real det_settle_us = 0.0 / 0.0;
-  string names [0:3] = '{"01", "12", "23", "30"};
+  // pair names 01, 12, 23, 30
+  function automatic string pair(input integer k);
+    pair = $sformatf("%0d%0d", k, (k + 1) % 4);
+  endfunction
 
   task check(input bit ok, input string what);
     if (!ok) begin
@@ -74,7 +77,7 @@ module hyaquad_tb;
     end
     $display("freq_mhz = %.9g", dut.freq_hz * 1e-6);
     $display("spacing_err_deg = %.9g", worst_spacing);
-    for (k = 0; k < 4; k = k + 1) $display("spacing%s_deg = %.9g", names[k], dut.spacing_deg[k]);
+    for (k = 0; k < 4; k = k + 1) $display("spacing%s_deg = %.9g", pair(k), dut.spacing_deg[k]);
     $display("amplitude_v = %.9g", worst_amplitude);
     $display("swing_high_pct = %.9g", dut.swing_high_pct);
     $display("swing_low_pct = %.9g", dut.swing_low_pct);
@@ -86,7 +89,7 @@ module hyaquad_tb;
     $display("clamp_uw = %.9g", dut.clamp_w * 1e6);
     $display("returned_uw = %.9g", dut.returned_w * 1e6);
     $display("startup_us = %.9g", dut.startup_us);
-    for (k = 0; k < 4; k = k + 1) $display("det%s_v = %.9g", names[k], detector[k]);
+    for (k = 0; k < 4; k = k + 1) $display("det%s_v = %.9g", pair(k), detector[k]);
     $display("det_settle_us = %.9g", det_settle_us);
     $display("measured_freq_mhz = %.9g", measured_freq_hz * 1e-6);
     if (failures == 0) $display("hyaquad_tb: PASS");
@@ -205,7 +208,7 @@ module hyaquad_tb;
       check(magnitude(measured_freq_hz / dut.freq_hz - 1.0) <= 1e-3, "frequency within 0.1% of freq_hz");
       for (k = 0; k < 4; k = k + 1)
         check(magnitude(measured_spacing[k] - dut.spacing_deg[k]) <= 0.2,
-              $sformatf("spacing%s of %.4f deg within 0.2 deg of %.4f", names[k], measured_spacing[k], dut.spacing_deg[k]));
+              $sformatf("spacing%s of %.4f deg within 0.2 deg of %.4f", pair(k), measured_spacing[k], dut.spacing_deg[k]));
     end
     check(magnitude(100.0 * highest / vdd - dut.swing_high_pct) <= 0.5,
           $sformatf("highest level %.3f%% within 0.5%% of swing_high_pct", 100.0 * highest / vdd));
@@ -230,7 +233,7 @@ module hyaquad_tb;
     det_settle_us = 0.0;
     for (k = 0; k < 4; k = k + 1) begin
       check(magnitude(detector[k] - target[k]) <= vdd / 1800.0,
-            $sformatf("det%s of %.6f V within VDD/1800 of %.6f V", names[k], detector[k], target[k]));
+            $sformatf("det%s of %.6f V within VDD/1800 of %.6f V", pair(k), detector[k], target[k]));
       if (settled_ns[k] < 0.0) det_settle_us = 1.0 / 0.0;
       else if (settled_ns[k] * 1e-3 > det_settle_us) det_settle_us = settled_ns[k] * 1e-3;
     end

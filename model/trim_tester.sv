@@ -352,7 +352,7 @@ module trim_tester #(
     string text;
     integer start [0:3];
     integer k, count, iteration, last;
-    bit found, landed, outside;
+    bit found, landed, outside, finished;
     real worst_spacing;
 
     void'($value$plusargs("f_target=%f", f_target));
@@ -376,29 +376,31 @@ module trim_tester #(
     best = 0;
 
     // trim
-    for (iteration = 0; iteration < MAX_READS; iteration = iteration + 1) begin
+    finished = 1'b0;
+    for (iteration = 0; iteration < MAX_READS && !finished; iteration = iteration + 1) begin
       landed = read_worst(best) <= 1.0;
-      if (landed) break;
-      plan;
-      if (reads >= max_reads) break;
-      choose(found);
-      if (!found) break;
-      last = reads - 1;
-      steps = steps + 1;
-      $display("step %0d: codes %s -> %s", steps,
-               codes_text(read_code[last][0], read_code[last][1], read_code[last][2], read_code[last][3]),
-               codes_text(chosen[0], chosen[1], chosen[2], chosen[3]));
-      apply(chosen[0], chosen[1], chosen[2], chosen[3]);
-      read_codes(chosen[0], chosen[1], chosen[2], chosen[3]);
-      refit(best, reads - 1);
-      if (read_worst(reads - 1) < read_worst(best)) begin
-        best = reads - 1;
-        damping = 1.0;
-        since_better = 0;
-      end else begin
-        damping = 0.5 * damping;
-        since_better = since_better + 1;
-        $display("read %0d is no better than read %0d: back to its codes, step halved", reads, best + 1);
+      if (!landed) plan;
+      if (!landed && reads < max_reads) choose(found);
+      else found = 1'b0;
+      if (!found) finished = 1'b1;
+      else begin
+        last = reads - 1;
+        steps = steps + 1;
+        $display("step %0d: codes %s -> %s", steps,
+                 codes_text(read_code[last][0], read_code[last][1], read_code[last][2], read_code[last][3]),
+                 codes_text(chosen[0], chosen[1], chosen[2], chosen[3]));
+        apply(chosen[0], chosen[1], chosen[2], chosen[3]);
+        read_codes(chosen[0], chosen[1], chosen[2], chosen[3]);
+        refit(best, reads - 1);
+        if (read_worst(reads - 1) < read_worst(best)) begin
+          best = reads - 1;
+          damping = 1.0;
+          since_better = 0;
+        end else begin
+          damping = 0.5 * damping;
+          since_better = since_better + 1;
+          $display("read %0d is no better than read %0d: back to its codes, step halved", reads, best + 1);
+        end
       end
     end
 

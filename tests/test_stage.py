@@ -135,3 +135,25 @@ def test_bank_steps_from_the_table():
     data["cap2_3"] = np.array([11.9e-12])
     with pytest.raises(BenchError):
         model_bench.bank_steps(data)
+
+
+def test_model_parameters_take_the_large_signal_excess():
+    small = np.array([[12.0e-12 + 150e-15 * code] * 4 for code in model_bench.CODES])
+    steps = np.array([[150e-15 * 2 ** bit for bit in range(4)]] * 4)
+    result = {"c": {0: 14.4e-12, 2: 14.2e-12}, "tau": {0: 3e-9, 2: 4e-9}, "g": {0: 520e-6, 2: 540e-6},
+              "kdrv": 0.96, "vhi": 0.22, "vlo": 0.25, "pint": 160e-6}
+    params = model_bench.parameters(result, small, steps, 1.2, 33e-6, 1.1e-6)
+    # code 1000 small-signal is 13.2 pF; the chain reads 1.1 pF more
+    assert params["C0_3"] == pytest.approx(12.0e-12 + 1.1e-12)
+    assert params["TAU1"] == pytest.approx(3.5e-9)
+    assert params["G2"] == pytest.approx(530e-6)
+    assert params["TGROW"] == pytest.approx(2 * 14.3e-12 / 530e-6)
+
+
+def test_chain_source_forms():
+    plain = model_bench.chain_source(1.2, 7e6)
+    assert plain.startswith("bs1 s1 0 v = 0.6 + ") and "sin(4.398229715e+07*time)" in plain
+    shaped = model_bench.chain_source(1.2, 7e6, [0.6 + 0j, 0.9 * np.exp(1j * 0.2), 0.05 + 0j])
+    # ph1 is ph0 a quarter period later: the fundamental's angle falls by pi/2, the second's by pi
+    assert "0.900000*cos(4.398229715e+07*time+(-1.370796))" in shaped
+    assert "0.050000*cos(8.796459430e+07*time+(-3.141593))" in shaped

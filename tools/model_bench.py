@@ -46,21 +46,6 @@ def board_header(header_path, netlist_path):
     ]
 
 
-def control(data_path, saved, analysis):
-    return [
-        ".save " + " ".join(saved),
-        analysis,
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {data_path} " + " ".join(saved),
-        ".endc",
-        ".end",
-    ]
-
-
 def bank_deck(header_path, netlist_path):
     """AC at 7 MHz of every phase node, ring off, one macro for each code of CODES on all four banks."""
     lines = ["hyaquad bank steps of the model"] + board_header(header_path, netlist_path)
@@ -77,12 +62,11 @@ def bank_deck(header_path, netlist_path):
                       f"c{n}drv{k} {n}drv{k} 0 0.5p", f"r{n}drv{k} {n}drv{k} mid 1meg"]
             saved.append(f"i(v{n}{k})")
     # node capacitance, imag(Y)/w with Y = -i(v) at 1 V
+    names = [f"cap{index}_{k}" for index in range(len(CODES)) for k in range(4)]
     lets = [f"let cap{index}_{k} = real(imag(-i(vc{index}_{k}))/(2*pi*real(frequency)))"
             for index in range(len(CODES)) for k in range(4)]
-    names = [f"cap{index}_{k}" for index in range(len(CODES)) for k in range(4)]
-    return "\n".join(lines + [".save " + " ".join(saved), f".ac lin 3 {F_Q:g} {1.01 * F_Q:g}", ".control",
-                              "set num_threads=1", "run", *lets, "set wr_singlescale", "set wr_vecnames",
-                              "wrdata bank.dat " + " ".join(names), ".endc", ".end"]) + "\n"
+    analysis = f".ac lin 3 {F_Q:g} {1.01 * F_Q:g}"
+    return "\n".join(lines + trim_bench.control("bank.dat", saved, analysis, lets, names)) + "\n"
 
 
 def bank_steps(data):
@@ -122,7 +106,7 @@ def chain_deck(header_path, netlist_path, vdd, freq, shape=None):
     ]
     lines += [f"xboard{k} drv{k} ph{k} mid hyaquad_board" for k in range(4)]
     saved = CHAIN_COLUMNS
-    return "\n".join(lines + control("chain.dat", saved, f".tran 2n {CHAIN_US}u")) + "\n"
+    return "\n".join(lines + trim_bench.control("chain.dat", saved, f".tran 2n {CHAIN_US}u")) + "\n"
 
 
 CHAIN_COLUMNS = ([f"v(ph{k})" for k in range(4)] + [f"v(drv{k})" for k in range(4)]

@@ -110,19 +110,24 @@ def deck(header_path, netlist_path, codes, detector_on, values, data_path):
         lines.append(f"xboard{k} drv{k} ph{k} mid hyaquad_board lind={value:.6e}")
     saved = PHASES + ["v(en)", "i(vdd)", "i(vmid)"] + (DETECTORS + ["v(fout)"] + DRAINS + CURRENTS
                                                         if detector_on else [])
-    lines += [
+    return "\n".join(lines + control(data_path, saved, f".tran 2n {STOP_US}u")) + "\n"
+
+
+def control(data_path, saved, analysis, lets=(), written=None):
+    """Save, run and write the vectors (the saved ones unless named), one thread."""
+    return [
         ".save " + " ".join(saved),
-        f".tran 2n {STOP_US}u",
+        analysis,
         ".control",
         "set num_threads=1",
         "run",
+        *lets,
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {data_path} " + " ".join(saved),
+        f"wrdata {data_path} " + " ".join(written or saved),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
 
 
 def simulate(folder, name, text, columns, scale="time"):

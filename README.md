@@ -14,39 +14,42 @@ The signal travels round the ring against the clock order: stage k drives ph[k] 
 
 ## Results
 
-Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clone). hyaquad_core is the drawn layout (layout/hyaquad_core.py), extracted by Magic through `signoff extract` and reduced by tools/lump.py; every row below runs on that extracted core. The detector (hyaquad_detector) and the wiring to the pads (hyaquad_wires.spice) are still schematics, which is why signoff labels the rows of benches that hold them "on the schematic". The behavioural model does not exist yet. Binding rows use codes trimmed at 27 C and 1.2 V for the corner's process and held at the corner's supply and temperature. Samples are 20 mismatch draws at tt, each with its own inductor values within 3%. The schematic column comes from `signoff sim ... --schematic` on the same sources, outside CI.
+Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clone). hyaquad_core is the drawn layout (layout/hyaquad_core.py), extracted by Magic through `signoff extract` and reduced by tools/lump.py; every row below runs on that extracted core. The detector (hyaquad_detector) and the wiring to the pads (hyaquad_wires.spice) are still schematics, which is why signoff labels the rows of benches that hold them "on the schematic". The real-number model (model/hyaquad.sv) takes its parameters from block runs on the extracted core at each corner and is compared with a transistor ring of its own; its column gives its figures at code 1000. Binding rows use codes trimmed at 27 C and 1.2 V for the corner's process and held at the corner's supply and temperature. Samples are 20 mismatch draws at tt, each with its own inductor values within 3%. The schematic column comes from `signoff sim ... --schematic` on the same sources, outside CI.
 
-| row | limit | tt | slow_cold | fast_hot | schematic (tt / slow_cold / fast_hot) | bench | status |
-|---|---|---|---|---|---|---|---|
-| function_typical, function (correct order from en) | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | ring | met |
-| function_two_phase (own row) | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | ring_two_phase | met |
-| shutdown_excursion (own row) | at most 300 mV | 145 | 141 | 24 | 24 / 27 / 23 | ring_shutdown | met |
-| bias_startup (own row) | at most 1 us | 0.74 | 0.97 | 0.73 | 0.67 / 0.93 / 0.64 | bias | met |
-| detector_buffer_phase_margin (own row) | at least 45 deg | 86.5 | 87.0 | 85.9 | detector is schematic in both | detector_buffer | met |
-| detector_fout_frequency (own row) | 6.99 to 7.01 MHz | 7.000 | 7.000 | 7.000 | detector is schematic in both | detector | met |
-| loop_gain | at least 2 | 2.02 | 1.70 | 2.39 | 2.08 / 1.74 / 2.47 | loopgain | pending |
-| inphase_mode | at most 1 | 0.80 | 0.53 | 1.07 | 0.90 / 0.61 / 1.14 | loopgain | pending |
-| efficiency | at least 60% | 46.5 | 51.2 | 42.3 | 45.5* / 49.6 / 42.3* | trim | pending |
-| efficiency_stretch | at least 70% at tt | 46.5 | | | 45.5* | trim | stretch, missed |
-| frequency | 6.86 to 7.14 MHz | 7.011 | 6.916 | 6.934 | 7.020* / 6.919 / 7.126* | trim | met |
-| spacing | at most 2 deg | 0.59 | 0.64 | 0.18 | 0.06* / 0.28 / 0.03* | trim | met |
-| spacing_mismatch (20 samples at tt) | at most 2 deg | worst 1.21 (sample 4) | | | worst 2.07* (sample 14; sample 9 stopped) | trim | met |
-| trim_landed (20 samples at tt) | at most 0 | 0 in every sample | | | 1 in every sample* | trim | met |
-| spread_before_trim (20 samples at tt) | at most 2 deg | worst 2.94 (sample 4) | | | | trim | stretch, missed |
-| swing_high (each phase) | 95 to 105% | 118.6 | 122.4 | 115.1 | 117.9 / 121.8 / 114.0 | trim | pending |
-| swing_low (each phase) | -5 to 5% | -20.8 | -24.4 | -19.0 | -19.6 / -23.1 / -17.5 | trim | pending |
-| startup | at most 10 us | 1.32 | 1.87 | 0.84 | 1.10 / 1.71 / 0.78 | trim | met |
-| dc_power | at most 630 uW at tt | 704 | | | 698* | trim | pending |
-| detector_offset_01 ... _30 (sigma, 20 samples at tt) | at most 0.5 deg | 0.072, 0.088, 0.089, 0.088 | | | detector is schematic in both | detector | met |
-| detector_settle (tester load) | at most 4 us | 2.78 | 3.28 | 2.29 | detector is schematic in both | detector | met |
-| model_frequency | at most 1% | | | | | model | pending, no model yet |
-| bank_lsb (signoff/hyaquad_core.toml, own row) | 120 to 180 fF | 148.8 | 165.4 | 134.0 | 150.0 at tt | bank | met |
+| row | limit | tt | slow_cold | fast_hot | schematic (tt / slow_cold / fast_hot) | model (tt / slow_cold / fast_hot, code 1000) | bench | status |
+|---|---|---|---|---|---|---|---|---|
+| function_typical, function (correct order from en) | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | | ring | met |
+| function_two_phase (own row) | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | | ring_two_phase | met |
+| shutdown_excursion (own row) | at most 300 mV | 145 | 141 | 24 | 24 / 27 / 23 | | ring_shutdown | met |
+| bias_startup (own row) | at most 1 us | 0.74 | 0.97 | 0.73 | 0.67 / 0.93 / 0.64 | | bias | met |
+| detector_buffer_phase_margin (own row) | at least 45 deg | 86.5 | 87.0 | 85.9 | detector is schematic in both | | detector_buffer | met |
+| detector_fout_frequency (own row) | 6.99 to 7.01 MHz | 7.000 | 7.000 | 7.000 | detector is schematic in both | | detector | met |
+| loop_gain | at least 2 | 2.02 | 1.70 | 2.39 | 2.08 / 1.74 / 2.47 | | loopgain | pending |
+| inphase_mode | at most 1 | 0.80 | 0.53 | 1.07 | 0.90 / 0.61 / 1.14 | | loopgain | pending |
+| efficiency | at least 60% | 46.3 | 51.2 | 42.4 | * | 47.1 / 50.2 / 44.7 | trim; model | pending |
+| efficiency_stretch | at least 70% at tt | 46.3 | | | * | | trim | stretch, missed |
+| frequency | 6.86 to 7.14 MHz | 6.983 | 6.916 | 6.962 | * | 6.995 / 6.665 / 7.111 | trim; model | met |
+| spacing | at most 2 deg | 0.28 | 0.64 | 0.18 | * | 0.04 / 0.04 / 0.04 | trim; model | met |
+| spacing_mismatch (20 samples at tt) | at most 2 deg | worst 1.54 (sample 19) | | | * | | trim | met |
+| trim_landed (20 samples at tt) | at most 0 | 0 in every sample | | | * | | trim | met |
+| spread_before_trim (20 samples at tt) | at most 2 deg | worst 2.94 (sample 4) | | | | | trim | stretch, missed |
+| swing_high (each phase) | 95 to 105% | 118.7 | 122.4 | 115.0 | 117.9 / 121.8 / 114.0 | 118.6 / 123.3 / 114.6 | trim; model | pending |
+| swing_low (each phase) | -5 to 5% | -20.8 | -24.4 | -18.9 | -19.6 / -23.1 / -17.5 | -20.9 / -25.6 / -18.6 | trim; model | pending |
+| startup | at most 10 us | 1.33 | 1.87 | 0.84 | 1.10 / 1.71 / 0.78 | 1.30 / 1.95 / 0.83 | trim; model | met |
+| dc_power | at most 630 uW at tt | 707 | | | * | 700 | trim; model | pending |
+| detector_offset_01 ... _30 (sigma, 20 samples at tt) | at most 0.5 deg | 0.072, 0.088, 0.089, 0.088 | | | detector is schematic in both | | detector | met |
+| detector_settle (tester load) | at most 4 us | 2.78 | 3.28 | 2.29 | detector is schematic in both | | detector | met |
+| model_frequency | at most 1% | 0.16 | 0.32 | 0.15 | | | model | met |
+| model_code_steps (own row) | at most 0.5 LSB | 0.13 | 0.12 | 0.13 | | | model | met |
+| bank_lsb (signoff/hyaquad_core.toml, own row) | 120 to 180 fF | 148.8 | 165.4 | 134.0 | 150.0 at tt | | bank | met |
 
-\* On the schematic the bank is clipped at 1111 (missed = 1): the fixed tuning cap is sized for the drawn wiring, which the schematic lacks, so the schematic rings 3.5 to 4.2% faster at code 1000 and cannot be trimmed down to 7 MHz at tt and fast_hot. Schematic sample 9 stopped at 6.57 us with a timestep too small on det_en; in CI the same sample completed on the extracted core. The schematic runs are `signoff sim signoff/hyaquad.toml ring ring_two_phase ring_shutdown loopgain bias trim --schematic` at tt (with its 20 samples) and at slow_cold and fast_hot (`--samples 0`), and the bank bench at tt, outside CI.
+\* The trim rows were not rerun on the schematic with the tester's sequence on the model. With the earlier linear solve, the schematic's bank clipped at 1111 at tt and fast_hot, because the fixed tuning cap is sized for the drawn wiring, which the schematic lacks (the schematic rings 3.5 to 4.2% faster at code 1000). The schematic runs of the other rows are `signoff sim signoff/hyaquad.toml ring ring_two_phase ring_shutdown loopgain bias --schematic` and the bank bench at tt, outside CI.
 
-The ring and trim transients run for 8 us and judge the last 20 cycles. The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows miss at every corner; efficiency and DC power miss for the same reason. The bias lines carry four times their first current so that the stage gates settle within 1 us of en (bias_startup), which costs 20 uW at rest at tt. At slow_cold the trim asks for code -1 on every bank, below 0000, so the bank is clipped at 0000 and the run prints missed = 1 (the corner's frequency, 6.92 MHz, and spacing still meet their rows); at fast_hot it lands on 1110, and at tt on 1000 0111 0111 0111. The bank spans about 8.4% of frequency and the ring at code 1000 spreads 7% over the corners, most of it the MIM spread. A three-level drive, timed by the ring, was studied on ideal switches and then built on kit devices as a trial outside the IP (doc/design.md, doc/design_review.rst).
+The model's column is the model bench at code 1000 with nominal inductors, beside a transistor ring at code 1000 (6.983 / 6.643 / 7.101 MHz, 46.3 / 49.1 / 43.1%, 707 / 618 / 845 uW), while the trim rows hold trimmed codes. The model's spacing error is that of its own four stages, which the opened ring characterises as equal.
 
-A row marked pending is listed in `signoff/pending` with its figure and reason. `doc/design_review.rst` holds the review findings, the loss split, the attempts on each missed row and the differences between the schematic and the extracted core, and `doc/design.md` the frequency plan, trim and bias.
+The ring and trim transients run for 8 us and judge the last 20 cycles. The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows miss at every corner; efficiency and DC power miss for the same reason. The bias lines carry four times their first current so that the stage gates settle within 1 us of en (bias_startup), which costs 20 uW at rest at tt. The trim lands on 1000 x4 at tt, on 0000 x4 at slow_cold, the end of the bank with no code to spare, and on 1101 x4 at fast_hot. The bank spans about 7% of frequency from 0000 to 1111 and the ring at code 1000 spreads 6.9% over the corners, most of it the MIM spread. A three-level drive, timed by the ring, was studied on ideal switches and then built on kit devices as a trial outside the IP (doc/design.md, doc/design_review.rst).
+
+A row marked pending is listed in `signoff/pending` with its figure and reason. `doc/design_review.rst` holds the review findings, the loss split, the attempts on each missed row and the differences between the schematic and the extracted core, and `doc/design.md` the frequency plan, model, trim and bias. The datasheet is `doc/datasheet.md`.
 
 ## Layout
 
@@ -87,7 +90,7 @@ Floorplan, left to right: the four stages side by side at a pitch of about 117 u
 
 ## Verification
 
-The specification asks for no synthesised logic (enable and trim are static pins), so there is no logic bench and no planted logic fault. The planted circuit fault (`tests/faults/filter_cap_typo.patch`) draws the first detector filter capacitor at ten times its area and must fail the detector settling row. The planted layout fault (`tests/faults/bank_unit_open.patch`, in signoff/hyaquad_core.toml) leaves out, in the layout script, the via that joins the lowest unit of each bank bit line, and must fail LVS. Both are caught (CI run).
+The specification asks for no synthesised logic: enable and trim are static pins, so there is no logic bench, no logic flow and no planted logic fault. The planted circuit faults are two. `tests/faults/filter_cap_typo.patch` draws the first detector filter capacitor at ten times its area and must fail the detector settling row. `tests/faults/bank_bits_swapped.patch` swaps the ports of bank bits 1 and 2 in the bank's header, a slip that the layout script draws faithfully (it reads the schematic), so LVS still matches. The model bench then measures the swapped bit steps on the extracted core, the model's frequency no longer falls monotonically with the common code, and the row model_code_steps fails (4.1 LSB against 0.5). The planted layout fault (`tests/faults/bank_unit_open.patch`, in signoff/hyaquad_core.toml) leaves out, in the layout script, the via that joins the lowest unit of each bank bit line, and must fail LVS. All three are caught (CI run).
 
 | bench | kind | prints |
 |---|---|---|
@@ -98,10 +101,11 @@ The specification asks for no synthesised logic (enable and trim are static pins
 | detector | deck, trapezoids from 1.7 kOhm at exactly 90 degrees, tester loads on the outputs and 10 pF on fout | offset01_deg ... offset30_deg, settle_us, gain_mv_per_deg, load_change_ff, fout_freq_mhz |
 | detector_buffer | deck, AC, one output buffer with the tester load | buffer_pm_deg |
 | bias | deck, the whole core with en rising, phases at mid-rail, drain 1 on vss and drain 3 on vdd | bias_start_us, stage_pmos_ua, stage_nmos_ua, drain_imbalance_ua, rest_power_uw, off_nw |
+| model | command (tools/model_bench.py): AC of the phase nodes for the bank steps, the ring opened at ph1 twice for each stage's delay and large-signal node, the model in Icarus at code 1000 and swept over the common code, a transistor ring of its own | freq_err_pct, step_dnl_lsb, and the model's frequency, spacing error, amplitude, swing, efficiency, supply power and start-up beside the transistor ring's (unlocked) |
 | bank (signoff/hyaquad_core.toml) | deck, AC at 7 MHz on five cores, one code of bank 0 each, ring off | lsb_ff, bit1_ff ... bit3_ff, weight errors, node_pf |
-| trim | command (tools/trim_bench.py): characterisation at code 1000 with the detector on and the frequency counted on fout, solved codes, a verifying run, the codes held at the corner | freq_mhz, spacing_err_deg, spread_deg, eff_pct, power_uw, swing_high_pct and swing_low_pct for each phase, startup_us, missed |
+| trim | command (tools/trim_bench.py): AC of the sample's banks, characterisation at code 1000 with the detector on, the tester's sequence on the sample's model in Icarus, a verifying run, the codes held at the corner | freq_mhz, spacing_err_deg, spread_deg, eff_pct, power_uw, swing_high_pct and swing_low_pct for each phase, startup_us, reads, steps, missed |
 
-The measurement scripts in `tools/` (numpy) and the netlist reduction (tools/lump.py) have pytest tests in `tests/` on inputs with known answers.
+The model's own testbench (model/hyaquad_tb.sv) checks its figures against its waveforms and its detector settling, the tester's sequence (model/trim_tester.sv) prints every read and step, and pytest runs both in Icarus on parameter sets with known answers: equal stages at the LC resonance, known offsets of both signs in both orders, sensitivities three times off the nominal, a bank offset beyond the range, and garbled detector readings. The measurement scripts in `tools/` (numpy) and the netlist reduction (tools/lump.py) have pytest tests in `tests/` on inputs with known answers.
 
 ## Running
 
@@ -110,11 +114,11 @@ The project needs `signoff`, the sign-off command of this workplace, together wi
 Set-up:
 
 ```
-apt-get update && apt-get install -y make patch
+apt-get update && apt-get install -y make patch iverilog
 python3 -m pip install numpy scipy pytest matplotlib
 ```
 
-Test command (pytest, then the layout and its reduced extraction, then `signoff run` on every configuration in `signoff/`):
+Icarus Verilog runs the model (`iverilog -g2012`). Test command (pytest, then the layout and its reduced extraction, then `signoff run` on every configuration in `signoff/`):
 
 ```
 make test
@@ -122,4 +126,4 @@ make test
 
 Two whole CI runs (`.ci/run` on a clean clone, with the same figures) took 1751 s and 1602 s on 8 cores.
 
-Other targets: `make layout` draws the core, `make lumped` draws, extracts and reduces it, `make png` rewrites `doc/hyaquad_core.png` (tools/layout_png.py), `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make sweep` rewrites the trim's per-LSB steps (`benches/trim_steps.json`), and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` applies the kit-device trial of the three-level drive (`study/three_level_kit/drive.patch`) to a copy of the sources and runs the ring, two-phase, shut-down and loop-gain benches there (`doc/three_level_kit.txt`). The trial's patch was written against the sources before the fast settle and no longer applies, so `make trial` now stops at the patch; `make sweep` and `make losses` run schematic blocks and were not rerun since the drawn core.
+Other targets: `make layout` draws the core, `make lumped` draws, extracts and reduces it, `make png` rewrites `doc/hyaquad_core.png` (tools/layout_png.py), `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make model` runs the model bench at tt, `make datasheet` rewrites doc/datasheet_tables.md from the last `signoff run`, and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` applies the kit-device trial of the three-level drive (`study/three_level_kit/drive.patch`) to a copy of the sources and runs the ring, two-phase, shut-down and loop-gain benches there (`doc/three_level_kit.txt`). The trial's patch was written against the sources before the fast settle and no longer applies, so `make trial` now stops at the patch; `make losses` runs schematic blocks and was not rerun since the drawn core.

@@ -13,11 +13,27 @@ No E12 value near 40 uH lands 7 MHz at code 1000 with a 10 pF load: 39 uH and 40
 | ring frequency at code 1000 | 6.64 / 6.98 / 7.10 MHz at slow_cold / tt / fast_hot | ring, CI run, extracted |
 | LC resonance on ph0 | 7.63 MHz (13.2 pF at the quadrature point) at tt | loopgain, CI run, extracted |
 | bank 0, one LSB | 148.8 / 165.4 / 134.0 fF at tt / slow_cold / fast_hot | bank bench (signoff/hyaquad_core.toml), extracted |
-| bank 0, one LSB | s01 -0.40 deg, s12 +0.14, s23 +0.11, f -7.7 kHz | make sweep, tt, schematic (benches/trim_steps.json, before the layout) |
+| bank 0, one LSB | s01 -0.50 deg, the other three +0.17, frequency -0.116% | model at tt (model bench parameters, extracted core) |
+
+## Model
+
+model/hyaquad.sv is the real-number model for the chip's simulations. It has hyaquad's pins (en, det_en, the sixteen trim bits, ph0 to ph3 and det01 to det30 as reals) and steps its phases in time with one always loop, so Icarus runs it with `iverilog -g2012`. Each stage is an inverter that switches its drain rail to rail, a delay tau_k from its input to its drain, and the board inductor into the phase node, whose admittance is G_k + jwC_k with C_k = C0_k plus the bank bits that are set. The common frequency is the root of the ring's phase condition, the four stage phases pi - w tau_k + arg H_LC,k(w) adding to 2 pi, and each spacing is its stage's phase at that frequency. The phase is a sine clipped at the clamp levels whose fundamental is |H_LC,k| times the drain's. Efficiency is the load power over the drain power into the board, less the share the clamps hand back to the rails, plus the drivers' and bias' own draw. The detector outputs are vdd x spacing / 180 plus an offset through two first-order sections.
+
+Its parameters come from block runs at the corner, not from a fit to the ring. The model bench (tools/model_bench.py) runs an AC analysis of the phase nodes with the ring off for the step of each bank bit, then the ring opened at ph1. A source holds ph1, first as a clipped sine near the ring's frequency and then, in a second run at the frequency that the model gave from the first, with ph0's own shape a quarter period later. In that second run, stages 0, 3 and 2 see phases of the ring's own shape, so their drain-to-input phase gives tau and their drain-to-phase ratio through the known inductor gives the node's large-signal G and C. The large-signal C is 1.0 to 1.5 pF above the small-signal one, because the clamps and junctions hold the phase past the rails for part of each cycle, and G is about 2.6 times the load's 200 uS. The chain runs for 7 us, because at slow_cold the stage gates are still settling at 4 us (doc/failures/model-chain-settling.md). The bench then runs the model at code 1000 in Icarus, sweeps the common code from 0000 to 1111, and runs one transistor ring of its own at code 1000, against which it prints freq_err_pct.
+
+| figure | tt | slow_cold | fast_hot | run |
+|---|---|---|---|---|
+| stage delay tau, stages 0, 2, 3 | 3.30 to 3.36 ns | 6.13 to 6.35 ns | 2.30 to 2.34 ns | model bench, extracted core |
+| node G, large signal | 530 to 533 uS | 498 to 506 uS | 551 to 553 uS | model bench, extracted core |
+| node C, large signal / small signal, code 1000 | 14.20 to 14.28 / 12.97 pF | 14.07 to 14.54 / 13.09 pF | 14.22 to 14.28 / 12.86 pF | model bench, extracted core |
+| bank 0 bits | 149.5, 309.8, 614.9, 1241.3 fF | 166.0, 339.5, 675.1, 1357.7 fF | 134.7, 279.8, 554.8, 1122.5 fF | model bench AC, extracted core |
+| drivers and bias, PINT | 164 uW | 110 uW | 232 uW | model bench, extracted core |
+| clamp levels past vdd / below vss | 0.223 / 0.251 V | 0.252 / 0.276 V | 0.193 / 0.246 V | model bench, extracted core |
+| model frequency / transistor ring, code 1000 | 6.9945 / 6.9833 MHz | 6.6645 / 6.6432 MHz | 7.1114 / 7.1009 MHz | model bench, extracted core |
 
 ## Trim
 
-The trim bench runs the ring at code 1000 with the detector on, at 27 C and 1.2 V for the corner's process. The three spacings come from the detector readings, s_k = 360 d_k / sum(d), and the frequency from fout, which the tester's counter reads with 10 pF on it. A probe on a ph pad would add its capacitance to the tank it measures, so no ph node is counted. The sensitivity matrix is built from the bank-0 sweep by the ring's rotational symmetry (benches/trim_steps.json, written by `make sweep`). The solver rounds the solution and tries each code one step either way, then a verify run checks the landed code from the waveforms. At slow_cold and fast_hot a third run holds the code at the corner's supply and temperature, and that run gives the corner's figures. A code outside 0000 to 1111 is printed with the solver's answer and counts as a miss.
+The trim is a tester sequence (model/trim_tester.sv) that runs on the model of each sample. The trim bench first characterises the sample with one transistor run at code 1000 and 27 C and 1.2 V for the corner's process, with the detector on: the fundamentals of each stage's input, drain and phase give that stage's delay and node admittance with the sample's own inductors, an AC run of the same sample gives the bank steps, and the detector readings against the phases' own spacings give the detector offsets. The sequence then reads the model's pins as a tester reads the part: it raises en, waits 10 us, raises det_en, and for each read waits one detector settling (4 us), averages the four outputs, turns them into spacings s_k = 360 d_k / sum(d), and counts the frequency on ph0 over 16 cycles. It solves a step of the four codes from a sensitivity matrix that starts from nominal figures and is refitted from each step's measured effect, goes back to the best code and halves the step when a read comes out worse, and ends when every spacing is within 0.5 degree and the frequency within 0.5%, or after four reads without a better one. A code outside 0000 to 1111 is printed as a miss and not applied. The landed code is verified in one transistor run at 27 C and 1.2 V, and held at the corner's supply and temperature in another, which gives the corner's figures.
 
 ## Start-up and shut-down
 
