@@ -9,9 +9,13 @@ CROSSINGS := ss_cold_low_bcs,ff_hot_low,ff_hot_high_wcs,ss_cold_high
 all: test
 
 # the drawn core, from the kit's PCells (writes build/gds/hyaquad_core.gds)
+# The kit's PCell library writes its preprocessed modules under the temporary
+# folder by fixed names, so two builds at once (signoff's fault copies) race
+# on /tmp; each build gets a folder of its own.
 layout:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set"; exit 1; }
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hyaquad_core.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hyaquad_core.py
 
 # Magic's extraction of the drawn core (signoff extract), reduced by
 # tools/lump.py for the long transients: build/lumped/hyaquad_core.spice is
@@ -23,7 +27,7 @@ lumped: layout
 
 # a picture of the drawn core (writes doc/hyaquad_core.png)
 png: layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/layout_png.py
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r tools/layout_png.py
 
 # whole ring at tt: figures and a plot of the four phases
 sim:

@@ -124,6 +124,6 @@ Icarus Verilog runs the model (`iverilog -g2012`). Test command (pytest, then th
 make test
 ```
 
-Two whole CI runs (`.ci/run` on a clean clone, with the same figures) took 1751 s and 1602 s on 8 cores.
+A whole CI run (`.ci/run` on a clean clone) took 1598 s on 8 cores and 10,752 s of CPU (user and system, from `times`), about 5,400 s on 2 cores. The figures above come from that run.
 
 Other targets: `make layout` draws the core, `make lumped` draws, extracts and reduces it, `make png` rewrites `doc/hyaquad_core.png` (tools/layout_png.py), `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make model` runs the model bench at tt, `make datasheet` rewrites doc/datasheet_tables.md from the last `signoff run`, and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` applies the kit-device trial of the three-level drive (`study/three_level_kit/drive.patch`) to a copy of the sources and runs the ring, two-phase, shut-down and loop-gain benches there (`doc/three_level_kit.txt`). The trial's patch was written against the sources before the fast settle and no longer applies, so `make trial` now stops at the patch; `make losses` runs schematic blocks and was not rerun since the drawn core.

@@ -2,7 +2,7 @@
 
 hyaquad is a hard macro on IHP SG13G2 that makes the four-phase trapezoidal power clock of an adiabatic logic core at 7 MHz. It is a ring of four LC stages: each stage is a split-gate complementary sg13_lv pair whose drain drives an off-chip 33 uH inductor into its phase node, and each phase feeds the next stage through cap_cmim coupling capacitors. Each phase carries a 4-bit MIM trim bank, a fixed tuning cap and MOS clamps at both rails, and an XOR quadrature detector gives the tester a DC reading for each adjacent pair.
 
-Every figure below names its run and says whether it comes from the extracted core (hyaquad_core as drawn, extracted by Magic and reduced by tools/lump.py, with the detector still a schematic), from the schematic, or from the model. The CI run is `signoff run signoff/hyaquad.toml` in `.ci/run` on a clean clone, SIGNOFF_RUN_NOTE. The table of every row at every corner, with its limit, figure and bench, is doc/datasheet_tables.md, which tools/datasheet.py writes from that run.
+Every figure below names its run and says whether it comes from the extracted core (hyaquad_core as drawn, extracted by Magic and reduced by tools/lump.py, with the detector still a schematic), from the schematic, or from the model. The CI run is `signoff run signoff/hyaquad.toml` in `.ci/run` on a clean clone, which ends SIGNOFF OPEN with only the rows of signoff/pending failing (signoff/hyaquad_core.toml ends SIGNOFF PASS). The table of every row at every corner, with its limit, figure and bench, is doc/datasheet_tables.md, which tools/datasheet.py writes from that run.
 
 ## Pins
 
@@ -63,7 +63,7 @@ Efficiency is the power in the four 5 kOhm loads over the power from vdd, over t
 
 ### Range
 
-A higher code adds capacitance and lowers the frequency. One LSB on one bank lowers that bank's own spacing (the lag of ph[k+1] behind ph[k]) by 0.50 degree at tt (0.54 at slow_cold, 0.45 at fast_hot), raises the other three by a third of that, and lowers the frequency by 0.116% (model at code 1000, model bench parameters, extracted core). One step of all four banks together moves the frequency by about 0.48%, so the bank spans about 7% from 0000 to 1111 (model sweep: 7.253 to 6.748 MHz at tt). The inductors' 3% moves the frequency by up to 1.5% when all four move together, about three common codes, and a single inductor 3% off moves its stage's spacing by about 2 degrees, about four codes on its bank. The codes that each process needs are below; the ring at code 1000 spreads from 6.64 MHz at slow_cold to 7.10 MHz at fast_hot, of which the tt and ss processes trim within the bank, and the ss process lands on the bottom code with none to spare. Inductors 3% high on an ss part would need a code below 0000.
+A higher code adds capacitance and lowers the frequency. One LSB on one bank lowers that bank's own spacing (the lag of ph[k+1] behind ph[k]) by 0.50 degree at tt (0.54 at slow_cold, 0.45 at fast_hot), raises the other three by a third of that, and lowers the frequency by 0.116% (model at code 1000, model bench parameters, extracted core). One step of all four banks together moves the frequency by about 0.48%, so the bank spans about 7% from 0000 to 1111 (model sweep: 7.253 to 6.748 MHz at tt). The inductors' 3% moves the frequency by up to 1.5% when all four move together, about three common codes, and a single inductor 3% off moves its stage's spacing by about 2 degrees, about four codes on its bank. The ring at code 1000 spreads from 6.64 MHz at slow_cold to 7.10 MHz at fast_hot. Every process trims within the bank (below), but the ss process lands on the bottom code with none to spare, so an ss part whose inductors are 3% high would need a code below 0000.
 
 | process (trimmed at 27 C, 1.2 V) | ring at code 1000 | landed codes, bank 0 first | reads | frequency held at the corner |
 |---|---|---|---|---|
