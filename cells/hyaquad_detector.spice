@@ -44,8 +44,12 @@ xoff bias disable vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 * nmos pair, pmos mirror
 xplus mirror plus tail vss sg13_lv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; weak inversion, offset sigma near 0.5 mV
 xminus out minus tail vss sg13_lv_nmos w=40u l=2u as=13.6p ad=13.6p ps=80.68u pd=80.68u ; weak inversion, offset sigma near 0.5 mV
-xmirror mirror mirror vdd vdd sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; low gm against the pair
-xsource out mirror vdd vdd sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; low gm against the pair
+xmirror mirror mirror top vdd sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; low gm against the pair
+xsource out mirror top vdd sg13_lv_pmos w=16u l=4u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; low gm against the pair
+* supply cut when disabled
+* The 2 um pair has a threshold near 0.08 V at ff and 85 C, so with the tail off it still
+* leaks about 1 uA from the mirror into the pinned output unless the mirror is cut from vdd.
+xheader top disable vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; short channel, 12 nA off at fast_hot, 10 mV drop on at slow_cold
 xtail tail bias vss vss sg13_lv_nmos w=10u l=2u as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 20 uA, the tester cap is the dominant pole
 xoff out disable vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; pin low when disabled
 .ends hyaquad_detector_buffer

@@ -366,6 +366,10 @@ window's angle, and the angle follows the RC.
 Three-level drive on kit devices (a trial)
 ------------------------------------------
 
+The patch described in this section was replaced by the pair drive of the
+second revision (next section); its figures are kept as the record of the
+first trial, and ``make trial`` now applies the new patch.
+
 The ring-timed window was then drawn in kit devices as a trial, kept out of
 the IP as study/three_level_kit/drive.patch (``make trial`` applies it to a
 copy and runs the ring benches there, doc/three_level_kit.txt). One block
@@ -508,6 +512,475 @@ the two-level ring meets today would be lost. Efficiency at fast_hot (40 to
 angle follows the phase amplitude (the offset taken from the phases' peak
 rather than from vdd) and comparators whose delay is a small fixed share of
 the period.
+
+Second revision: the pair drive on kit devices
+----------------------------------------------
+
+The ring-timed trial above was replaced by the second revision's pair drive,
+cells/hyaquad_timing.spice, one block a stage pair. Its window is timed by
+dual slope rather than by a triangle: in each half period of the slicer
+(ph[k+1] against ph[k+3], one nmos pair), a hold cap charged over the previous
+half by 3 units of current is compared with two ramps started from zero at
+the slicer edge, 9 units into a smaller cap (opening) and 5 units into
+another (closing). The window's edges are thus fixed fractions of the half
+period, set by ratios of matched mirror widths and cap_cmim areas, whatever
+the bias, the caps, vdd or the frequency (review rows R11 and R22 by
+construction), and every timing node is emptied once a period, so there is
+no slow mean or depth node to precharge or settle from rest (R20). The
+fractions are set early by the chain's measured delay. Inside the window the
+16 um nmos and 48 um pmos pulse switches put drv[k] at vdd and drv[k+2] at
+vss (or the other way in the other half), and outside it a 16 um nmos
+freewheel shorts the two drains, its gate lifted by a 0.2 pF bootstrap cap
+whose bottom plate sits on the drains, so that each oxide sees about vdd
+(R14); a pulse waits for the freewheel command to be off for two gates and
+the freewheel for both pulse commands. The block arms once its slicer has
+toggled four to six periods (a charge-pump count), and the core arms when
+both blocks have counted. The drive is not yet in the signed-off core (see
+the end of this section).
+
+Timing bench (benches/timing.sp, tools/timing_post.py; schematic of the
+block at each corner, its input phases from sources, each drain into the
+board fixture, the bias core's 0.7 uA from a source; the lag is the pulse's
+centre behind the trough (drva) or peak (drvb) of ina - inb; drift is the lag
+at 1.32 V, 85 C less the lag at 1.08 V, -20 C at the corner's process; one
+``signoff sim ... timing`` run each, outside CI before the closing CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - row
+   * - window of drva / drvb (deg)
+     - 51.1 / 46.2
+     - 52.2 / 55.2
+     - 49.8 / 43.5
+     - pair_window, pair_window_b (36 to 54): drvb missed at slow_cold
+   * - lag of drva / drvb (ns)
+     - 0.72 / -2.63
+     - 4.58 / 5.38
+     - -2.03 / -6.16
+     -
+   * - lag drift, supply and temperature ends (ns)
+     - 2.22
+     - 2.90
+     - 1.35
+     - pair_lag_drift (at most 0.4): missed
+   * - freewheel, worst of the corner and its ends (ohm)
+     - 87.6
+     - 95.0
+     - 80.0
+     - pair_freewheel (at most 100): met
+   * - pulse switch to vdd (ohm)
+     - 42.6
+     - 55.4
+     - 32.6
+     - pair_pulse_switch (at most 50): missed at slow_cold
+   * - timing logic of one pair, own supply (uW)
+     - 19.1
+     - 12.1
+     - 35.8
+     - pair_logic_power (10 at tt), pair_logic_power_fast (15 at fast_hot): missed
+   * - pulse switches' supply (uW)
+     - 157.7
+     - 148.9
+     - 178.3
+     -
+
+The drift comes from the comparators: each is slew-limited at about 0.35 uA
+and turns 10 to 14 ns after its ramp crosses the hold, and that delay moves
+with supply and temperature by far more than the 0.4 ns that the held codes
+can absorb (doc/failures/timing-comparator-delay.md). The logic power is
+mostly the ramps' and comparators' bias (about 9 uW), the switches' gate
+drive and the bootstrap cap's bottom plate. Both want comparators that
+decide in a few ns on a fraction of today's current, which is the next step.
+
+Ring with the drive wired in. study/three_level_kit/drive.patch wires the
+two blocks into a copy of the core (class-AB path pulled off and its bias
+lines stopped once armed) and ``make trial`` runs the ring bench there on the
+schematic. The attempts, each one whole-ring transient at code 1000 on the
+schematic of the patched copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - result at tt
+   * - D1
+     - first cut: holds emptied after their window closed
+     - armed at 2.6 us, the windows never opened and the ring stopped
+       (doc/failures/timing-hold-reset.md); 74.5 uA drawn at rest
+       (doc/failures/slicer-rest-backflow.md)
+   * - D2
+     - holds emptied at their slicer edge; window 40 degrees by ratio
+     - 6.85 MHz, 58.4%, phases 109.0 to 109.6% and -10.1 to -10.8% of vdd
+       over the last 10 cycles of a 5 us run (drive window 60 degrees,
+       centred 9 ns late: doc/failures/timing-comparator-delay.md)
+   * - D3
+     - two-stage comparators, ramp currents steered while they rest,
+       fractions set early by the measured delay
+     - 8 us ring bench: correct order, start-up 1.10 us, 7.693 MHz,
+       efficiency 57.3%, 294 uW from vdd, phases 103.9 to 104.8% and
+       -3.9 to -5.0% of vdd, spacing error 0.24 degree before trim
+       (ring bench, schematic); slow_cold stopped with "timestep too
+       small", fast_hot did not end in the correct order
+   * - D4
+     - the present block: a diode from vdd on each bootstrap pump node and
+       the comparators' tail node pulled to vss while off, both added for
+       the timing bench's operating point at slow_cold
+     - the ring stops with "timestep too small" on en at 3.05 us (tt),
+       2.25 us (fast_hot) and at its operating point (slow_cold)
+       (``make trial``, doc/three_level_kit.txt); without the tail
+       pull-down the tt ring stops the same way at 3.99 us and the timing
+       bench at slow_cold at 0.93 us
+
+So the ring with the drive has run through once, at tt (D3), and the block
+as it stands does not yet simulate through in the ring at any corner. It
+also costs too much to simulate for CI: the armed ring takes about 840 time
+points a period against about 150 for the two-level ring, about 66 s of CPU
+per simulated microsecond on the schematic (tt, one thread), so one 8 us ring
+transient takes about 8 minutes once start-up and arming are counted.
+CI runs about 76 ring transients (ring cases, trim at three corners and 20
+samples, model bench and its fault), which would need about 21,000 s of CPU
+against 12,000. Loosening the step control (reltol 1e-3, trtol 20 or 60,
+chgtol 1e-13 or 1e-12) and the KLU solver were tried on the same 5 us run:
+each loosened run stopped with "timestep too small" and KLU saved 10%. The
+drive therefore stays out of the signed-off core (signoff/pending,
+three-level-core) until its comparators and logic switch fewer nodes, more
+cleanly.
+
+Ratio-window study with the kit's figures
+-----------------------------------------
+
+``study/ratio_window_kit.py`` repeats the ideal-element ratio-window study
+(the plan's own study script, ratio_window.py) with what the kit version will have: 0.8 pF on each
+drain (the drawn drain with its pad) instead of 0.5 pF; a window timed by dual slope,
+opening at 0.375 and closing at 0.625 of the previous half period, both counted from
+the slicer edge that starts the half (45 degrees, centred); a chain delay td from
+slicer input to drain on both window edges, 6 ns unless stated; pulse switches of
+50 Ohm, a freewheel of 100 Ohm and 0.3 ns of non-overlap between the freewheel and
+the pulses. The rest is as in the original: 33 uH with inductor errors of +3, -3, +1
+and -2 %, 12.9 pF a phase node, ideal clamps, the ring started two-level from a
+snapshot of a forward, reverse or two-phase pattern and armed at 2 us. Every switch,
+slicer, current source and comparator is ideal and the timing draws no power, so
+every figure below is a study figure on ideal elements, not a circuit figure. Each
+case is one ngspice run of 12 us on one thread. The figures come from the last 20
+whole cycles of ph0; the frequency over the 20 cycles before them agrees within
+0.003 % in every case, and the default run to 20 us gives the same figures.
+
+In each stage pair and half period, three ramps start from zero at the slicer edge
+(currents I, I/f_open and I/f_close into equal caps). The hold of a half tracks the
+measuring ramp of the previous half and keeps its value through this one. The pulse
+switch is on while the opening ramp is above the hold and the closing ramp below it.
+The chain delay and the non-overlap enter as comparator offsets equal to the ramp's
+slope times the time, which is exact on a linear ramp.
+
+The original study as it stands
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 ratio_window.py`` (ideal-element study, drain 0.5 pF, RC window,
+r = 0.5, no chain delay)::
+
+   freq_mhz=7.937 eff_pct=76.4 supply_uw=218.1 load_uw=166.7
+   high_pct=100.6,100.8,100.6,100.7 low_pct=-0.6,-0.7,-0.6,-0.8
+   lag_deg=87.8,92.0,87.9,92.3 correct_order=1
+
+``python3 ratio_window.py --lind 40e-6`` (ideal-element study)::
+
+   freq_mhz=7.289 eff_pct=77.8 supply_uw=209.0 load_uw=162.7
+   high_pct=100.5,100.6,100.4,100.5 low_pct=-0.4,-0.5,-0.4,-0.6
+   lag_deg=87.5,92.1,87.8,92.6 correct_order=1
+
+The original averages power over the last 20/7 MHz of the run, 22.7 cycles at
+7.94 MHz. With the end of the run moved by 30 to 100 ns, its efficiency reads 76.2 to
+76.7 % at the same frequency. The kit script averages over whole cycles.
+
+Cases with the kit's figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Options are those of ``python3 study/ratio_window_kit.py``; rows marked [extra] were
+run in addition to the planned cases. Phase levels are the lowest minimum and the
+highest maximum of the four phases; lags are those of ph[k+1] behind ph[k]; the
+window is the time drv0 spends within 10 % of vdd (high pulse) and of vss (low pulse),
+in degrees of the period; settle is the frequency over the 20 cycles before the judged
+ones, against the judged ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - options
+     - frequency (MHz)
+     - efficiency (%)
+     - phase levels (% of vdd)
+     - lags (deg)
+     - window, high / low (deg)
+     - correct order
+     - settle (%)
+     - basis
+   * - default: 33 uH, inductors +3/-3/+1/-2 %, 12.9 pF, td 6 ns
+     - ``(none)``
+     - 7.045
+     - 76.4
+     - -0.9 to 100.9
+     - 87.2 to 92.8
+     - 44.4 / 44.4
+     - yes
+     - 0.000
+     - ideal-element study
+   * - chain delay td 0
+     - ``--td 0``
+     - 7.521
+     - 75.4
+     - -0.9 to 100.9
+     - 87.5 to 92.4
+     - 44.3 / 44.3
+     - yes
+     - 0.001
+     - ideal-element study
+   * - chain delay td 6 ns (the default deck)
+     - ``--td 6e-9``
+     - 7.045
+     - 76.4
+     - -0.9 to 100.9
+     - 87.2 to 92.8
+     - 44.4 / 44.4
+     - yes
+     - 0.000
+     - ideal-element study
+   * - chain delay td 10 ns
+     - ``--td 10e-9``
+     - 6.814
+     - 77.1
+     - -0.9 to 100.9
+     - 86.7 to 93.2
+     - 44.4 / 44.4
+     - yes
+     - -0.003
+     - ideal-element study
+   * - td 6 ns, fractions advanced by 6 ns converted at 7 MHz (-0.084)
+     - ``--advance 6e-9 --fref 7e6``
+     - 7.484
+     - 75.5
+     - -0.9 to 100.9
+     - 87.5 to 92.4
+     - 44.3 / 44.3
+     - yes
+     - -0.000
+     - ideal-element study
+   * - td 6 ns, fractions advanced by 6 ns converted at 7.521 MHz (-0.090) [extra]
+     - ``--advance 6e-9 --fref 7.521e6``
+     - 7.521
+     - 75.4
+     - -0.9 to 100.9
+     - 87.5 to 92.4
+     - 44.3 / 44.3
+     - yes
+     - 0.001
+     - ideal-element study
+   * - vdd 1.08 V
+     - ``--vdd 1.08``
+     - 7.038
+     - 76.4
+     - -1.0 to 101.0
+     - 87.2 to 92.8
+     - 44.4 / 44.4
+     - yes
+     - -0.001
+     - ideal-element study
+   * - vdd 1.32 V
+     - ``--vdd 1.32``
+     - 7.049
+     - 76.4
+     - -0.9 to 100.9
+     - 87.2 to 92.8
+     - 44.4 / 44.4
+     - yes
+     - -0.000
+     - ideal-element study
+   * - slow: inductors all +3 %, node +10 % (14.19 pF)
+     - ``--mis=3,3,3,3 --cnode 14.19e-12``
+     - 6.629
+     - 75.6
+     - -1.0 to 101.0
+     - 90.0 to 90.0
+     - 44.4 / 44.4
+     - yes
+     - -0.001
+     - ideal-element study
+   * - fast: inductors all -3 %, node -10 % (11.61 pF)
+     - ``--mis=-3,-3,-3,-3 --cnode 11.61e-12``
+     - 7.503
+     - 77.2
+     - -0.9 to 100.9
+     - 90.0 to 90.0
+     - 44.3 / 44.4
+     - yes
+     - 0.000
+     - ideal-element study
+   * - slow at 39 uH [extra]
+     - ``--lind 39e-6 --mis=3,3,3,3 --cnode 14.19e-12``
+     - 6.152
+     - 77.0
+     - -0.8 to 100.8
+     - 90.0 to 90.0
+     - 44.5 / 44.5
+     - yes
+     - 0.000
+     - ideal-element study
+   * - fast at 39 uH [extra]
+     - ``--lind 39e-6 --mis=-3,-3,-3,-3 --cnode 11.61e-12``
+     - 6.966
+     - 78.5
+     - -0.7 to 100.7
+     - 90.0 to 90.0
+     - 44.5 / 44.5
+     - yes
+     - 0.000
+     - ideal-element study
+   * - reverse start
+     - ``--init rev``
+     - 7.045
+     - 76.4
+     - -0.9 to 100.9
+     - 87.2 to 92.7
+     - 44.4 / 44.4
+     - yes
+     - -0.000
+     - ideal-element study
+   * - two-phase start
+     - ``--init two``
+     - 7.045
+     - 76.4
+     - -0.9 to 100.9
+     - 87.2 to 92.8
+     - 44.4 / 44.3
+     - yes
+     - -0.000
+     - ideal-element study
+   * - forward, reverse, two-phase starts armed at 10 ns [extra]
+     - ``--tarm 10e-9 / --init rev --tarm 10e-9 / --init two --tarm 10e-9``
+     - 7.045
+     - 76.4
+     - -0.9 to 100.9
+     - 87.2 to 92.8
+     - 44.4 / 44.4
+     - yes
+     - -0.001
+     - ideal-element study
+   * - 40 uH
+     - ``--lind 40e-6``
+     - 6.466
+     - 78.0
+     - -0.7 to 100.7
+     - 87.3 to 92.6
+     - 44.5 / 44.5
+     - yes
+     - -0.001
+     - ideal-element study
+   * - 39 uH
+     - ``--lind 39e-6``
+     - 6.539
+     - 77.8
+     - -0.8 to 100.8
+     - 87.3 to 92.6
+     - 44.5 / 44.5
+     - yes
+     - 0.001
+     - ideal-element study
+   * - freewheel 200 Ohm
+     - ``--rfw 200``
+     - 7.085
+     - 73.4
+     - -0.9 to 100.9
+     - 87.3 to 92.7
+     - 44.4 / 44.4
+     - yes
+     - -0.000
+     - ideal-element study
+   * - default run to 20 us (settling check) [extra]
+     - ``--tstop 20e-6``
+     - 7.045
+     - 76.4
+     - -0.9 to 100.9
+     - 87.2 to 92.7
+     - 44.4 / 44.4
+     - yes
+     - 0.000
+     - ideal-element study
+
+Frequency spread of the two worst cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The slow case (inductors all +3 %, node +10 %: slow process and wcs MIM) runs at
+6.629 MHz and the fast case (inductors all -3 %, node -10 %: fast process and bcs
+MIM) at 7.503 MHz (ideal-element study). Fast is 13.2 % above slow, a span of 12.4 %
+about their centre, or +-6.2 %. The 4-bit bank spans about 7 % of frequency, so it
+covers a little over half of this span. At 39 uH the same pair runs at 6.152 and
+6.966 MHz, again 13.2 %. The LC product alone would give 13.9 %; the fixed chain delay
+narrows the span slightly. The span leaves out two things: the chain delay's own
+process spread (td is 6 ns in both cases, and each ns moves the frequency by 0.8 to
+1.1 %, so a slower chain in the slow case widens the span), and the part of the node
+that is not MIM (here the whole 12.9 pF moves by 10 %).
+
+Other results
+~~~~~~~~~~~~~
+
+All figures in this section are ideal-element study figures.
+
+- Chain delay: td of 0, 6 and 10 ns gives 7.521, 7.045 and 6.814 MHz. That is -6.3 %
+  for the first 6 ns and -3.3 % for the next 4, about -1.05 and -0.8 % a ns. Levels
+  and lags hardly move; efficiency is 75.4, 76.4 and 77.1 %.
+- Advance: moving both fractions earlier by 2 td f cancels the delay exactly when f
+  is the ring's own frequency (7.521 MHz, the same as td 0). Converted at the plan's
+  7 MHz while the ring runs at 7.5 MHz, it leaves 0.49 % of frequency. In the kit the
+  advance is a fixed ratio, so it cancels the nominal delay at one frequency only, and
+  the delay's drift stays.
+- Supply: 1.08 and 1.32 V move the frequency by -0.10 and +0.06 %, with the levels
+  within 1.0 % past the rails and the efficiency at 76.4 %. The ideal chain's delay
+  does not follow vdd here.
+- Freewheel of 200 Ohm: 73.4 % against 76.4 %, with the frequency 0.6 % higher.
+- Window: 44.3 to 44.5 degrees on drv0 in every case, which is 45 degrees less the
+  0.3 ns non-overlap (0.76 degree). An extra run with f_open = 0.3 and f_close = 0.7
+  reads 71.4 degrees. On the waveform, the pulse opens 0.375 of the previous half plus
+  6.3 ns after the slicer edge and closes at 0.625 of it plus 6 ns, within 0.02 ns.
+- Starts: the forward, reverse and two-phase starts all end in the correct order
+  with the same figures, whether armed at 2 us or at 10 ns.
+- Equal inductors (slow and fast cases) give lags of 90.0 degrees. The mismatch set
+  gives 87.2 to 92.8 degrees, against 87.8 to 92.3 in the original.
+
+Failures met while building the study
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The hold as a cap charged through its half and reset once its window had closed
+  failed. When a half was shorter than f_close of the half before it, which happens
+  during the start, the hold was never reset. It went on integrating over several
+  halves, no window opened, and at arming the ring stopped with every phase at
+  mid-rail. In the study the hold now tracks the previous half's ramp, which starts
+  from zero at each edge, so nothing carries over from one period to the next. The
+  kit's hold needs the same property: it must be cleared by the edge that starts its
+  charging half, not by a comparator.
+- Starting from the original's snapshot at wt = 0 failed. There the two-phase
+  pattern puts every node at mid-rail, and the forward one puts ph0 and ph2 exactly on
+  the threshold of the two-level drive. With the kit deck, the two-level ring latched
+  into the static pattern ph0 = ph2 high, ph1 = ph3 low before arming at 1.08 V, at
+  1.32 V and from the two-phase start, and it stopped at arming. With a 0.5 ns time
+  step in place of 0.1 ns, the same deck started at both supplies but not from the
+  two-phase start, so the outcome hangs on numerical detail. The study now takes the
+  snapshot at wt = 30 degrees, where the three patterns differ and no node sits on a
+  threshold.
+  The latch belongs to the study's two-level start, an even ring of inverting stages
+  whose inductors pass DC, and not to the window. The original script shows the same
+  latch at 1.08 V with equal inductors when armed at 8 us.
+- Two simulation faults had to be worked around. Ideal lossless lines used for td and
+  the non-overlap shrank the time step until a 12 us run had not finished after
+  15 minutes. Comparators written as jumps stopped ngspice with "timestep too small".
+  The comparators now have a 1 mV tanh edge, and td and the non-overlap enter as
+  comparator offsets. The script fails on an aborted transient, a NaN, a missing
+  measurement, or a run too short for two windows of 20 cycles after arming.
 
 Attempts on the loop-gain rows
 ------------------------------
@@ -744,6 +1217,119 @@ shows it.
      - settle_us 2.78 / 3.28 / 2.29 us; phase margin 86.5 / 87.0 / 85.9
        degrees; offset sigma 0.072 to 0.089 degree (detector,
        detector_buffer).
+
+Review of the three-level trial and the drawn core
+--------------------------------------------------
+
+Rows R11 to R23 of the plan's review, with the test or run of each and what
+it shows now. The pair drive is in the IP as a block with its own bench and
+rows; it is not yet wired into the signed-off core, so the rows that need the
+ring with the drive stand on the patched copy outside CI or are not yet run,
+and signoff/pending says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 18 34
+
+   * - #
+     - Finding
+     - Fix
+     - Test or run
+     - What it shows now
+   * - R11
+     - Window depth as an offset from vdd: the trial's angle followed the
+       integrator's RC.
+     - Dual-slope window: its edges are ratios of matched currents and caps
+       of the half period.
+     - timing bench at every corner and its supply and temperature ends;
+       swing rows
+     - The window is 49.8 to 52.2 degrees (drva) and 43.5 to 55.2 (drvb)
+       over the corners and 50.4 to 51.5 (drva) between the ends at tt
+       (timing bench, schematic). The swing rows on the signed-off core are
+       still the two-level drain's (pending); on the patched copy at tt the
+       phases reach 103.9 to 104.8% and -3.9 to -5.0% of vdd (D3).
+   * - R12
+     - Timing delay sets the frequency.
+     - Delay's process spread into the frequency plan, drift under 0.4 ns.
+     - timing bench: pair_lag_drift; trim missed at every corner
+     - Drift 2.22 / 2.90 / 1.35 ns (tt / slow_cold / fast_hot), missed:
+       the comparators' 10 to 14 ns slew-limited delay (pending). The
+       frequency plan is not yet made (pending frequency-plan).
+   * - R13
+     - Timing-logic power.
+     - 20 / 30 uW for the ring at tt / fast_hot.
+     - timing bench logic_uw on its own supply
+     - 19.1 / 12.1 / 35.8 uW a pair, twice that for the ring: missed
+       (pending).
+   * - R14
+     - Freewheel resistance.
+     - Under 100 Ohm at slow_cold over its drain range.
+     - timing bench freewheel_worst_ohm
+     - 87.6 / 95.0 / 80.0 Ohm, worst of each corner and its ends: met.
+       The bootstrap's bottom plate rides on the drains, so its gate sits
+       0.9 to 1.1 V above them (fg 1.6 to 1.7 V with the drains near
+       0.6 V, ring at tt, D2).
+   * - R15
+     - en raised again during the shut-down hold.
+     - Enable sequence restarts from any point of the hold.
+     - ring with en pulses, every corner
+     - Not run with the drive (pending three-level-startup). The counts
+       are emptied only at rest, so the windows stay armed through the hold.
+   * - R16
+     - Core area.
+     - Coupling caps sized for a path that only starts the ring.
+     - area of the analog configuration
+     - 152,476 um2 for the signed-off core (two-level); the patched core
+       draws to 216,677 um2 with the two blocks (signoff run of
+       hyaquad_core on the patched copy, DRC and LVS pass). Not yet
+       resized (pending core-area).
+   * - R17
+     - Held codes under mismatch not in CI.
+     - Worst three samples held at both ends in CI.
+     - trim bench
+     - Not yet done (pending spacing-held-corners).
+   * - R18
+     - Window polarity in the plan's indices.
+     - drv[k] to vdd where ph[k+1] < ph[k+3].
+     - ring, ring_two_phase, reverse start
+     - The block follows the rule (timing bench: drva's pulse straddles
+       the trough of ina - inb, drvb's its peak); the ring ends in the
+       correct order from en at tt on the patched copy (D3). Reverse and
+       two-phase starts not yet run with the present block.
+   * - R19
+     - Power budget short.
+     - Budget per corner; slower chain; class-AB path off once armed.
+     - loss split
+     - The patch stops the class-AB path and its bias lines once armed;
+       294 uW from vdd at tt (D3). The loss split with the drive is not yet
+       run.
+   * - R20
+     - Slow nodes from rest.
+     - Precharge, preset depth, arming by count.
+     - ring from en with no .ic
+     - The dual-slope window has no slow node: each hold and ramp is
+       emptied every period. Arming by count; start-up 1.10 us at tt (D3).
+       slow_cold not yet run through (pending three-level-startup).
+   * - R21
+     - Frequency spread against the bank.
+     - Linear timing, the whole chain counted, worst cases first.
+     - study; trim at ss with inductors +3% and ff with -3%
+     - Study with the kit's figures: the two worst cases are 6.629 and
+       7.503 MHz, 13.2% apart against about 7% of bank range (below). Not
+       yet solved (pending frequency-plan).
+   * - R22
+     - Offsets against the depth.
+     - Depth as a ratio; inputs sized for the offset.
+     - swing and efficiency for each mismatch sample
+     - The window's edges are set by ramps of 0.3 to 0.5 V against 1 um by
+       0.5 um comparator inputs (about 7 mV sigma, 2% of an edge). The trim
+       bench does not yet print them per sample (pending
+       trim-per-sample-swing).
+   * - R23
+     - Power-up with en tied to the supply.
+     - Kick repeated until the ring rotates.
+     - power-up with en high, every corner
+     - Not yet run (pending three-level-startup).
 
 Crossings
 ---------

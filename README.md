@@ -42,12 +42,17 @@ Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clon
 | model_frequency | at most 1% | 0.16 | 0.32 | 0.15 | | | model | met |
 | model_code_steps (own row) | at most 0.5 LSB | 0.13 | 0.12 | 0.13 | | | model | met |
 | bank_lsb (signoff/hyaquad_core.toml, own row) | 120 to 180 fF | 148.8 | 165.4 | 134.0 | 150.0 at tt | | bank | met |
+| pair_window, pair_window_b (own rows) | 36 to 54 deg | 51.1 / 46.2 | 52.2 / 55.2 | 49.8 / 43.5 | the block is a schematic | | timing | drva met; drvb pending |
+| pair_lag_drift (own row) | at most 0.4 ns | 2.22 | 2.90 | 1.35 | the block is a schematic | | timing | pending |
+| pair_freewheel (own row) | at most 100 ohm | 87.6 | 95.0 | 80.0 | the block is a schematic | | timing | met |
+| pair_pulse_switch (own row) | at most 50 ohm | 42.6 | 55.4 | 32.6 | the block is a schematic | | timing | pending |
+| pair_logic_power, _fast (own rows) | at most 10 uW at tt, 15 at fast_hot | 19.1 | | 35.8 | the block is a schematic | | timing | pending |
 
 \* The trim rows were not rerun on the schematic with the tester's sequence on the model. With the earlier linear solve, the schematic's bank clipped at 1111 at tt and fast_hot, because the fixed tuning cap is sized for the drawn wiring, which the schematic lacks (the schematic rings 3.5 to 4.2% faster at code 1000). The schematic runs of the other rows are `signoff sim signoff/hyaquad.toml ring ring_two_phase ring_shutdown loopgain bias --schematic` and the bank bench at tt, outside CI.
 
 The model's column is the model bench at code 1000 with nominal inductors, beside a transistor ring at code 1000 (6.983 / 6.643 / 7.101 MHz, 46.3 / 49.1 / 43.1%, 707 / 618 / 845 uW), while the trim rows hold trimmed codes. The model's spacing error is that of its own four stages, which the opened ring characterises as equal.
 
-The ring and trim transients run for 8 us and judge the last 20 cycles. The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows miss at every corner; efficiency and DC power miss for the same reason. The bias lines carry four times their first current so that the stage gates settle within 1 us of en (bias_startup), which costs 20 uW at rest at tt. The trim lands on 1000 x4 at tt, on 0000 x4 at slow_cold, the end of the bank with no code to spare, and on 1101 x4 at fast_hot. The bank spans about 7% of frequency from 0000 to 1111 and the ring at code 1000 spreads 6.9% over the corners, most of it the MIM spread. A three-level drive, timed by the ring, was studied on ideal switches and then built on kit devices as a trial outside the IP (doc/design.md, doc/design_review.rst).
+The ring and trim transients run for 8 us and judge the last 20 cycles. The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows miss at every corner; efficiency and DC power miss for the same reason. The bias lines carry four times their first current so that the stage gates settle within 1 us of en (bias_startup), which costs 20 uW at rest at tt. The trim lands on 1000 x4 at tt, on 0000 x4 at slow_cold, the end of the bank with no code to spare, and on 1101 x4 at fast_hot. The bank spans about 7% of frequency from 0000 to 1111 and the ring at code 1000 spreads 6.9% over the corners, most of it the MIM spread. The three-level drive of the architecture's second revision is in the IP as a block, hyaquad_timing (one a stage pair: slicer, dual-slope window, pulse switches, bootstrapped freewheel, arming count), with its own bench and rows (timing, the rows pair_* above, figures from the timing bench on the block's schematic). It is not yet wired into the signed-off core: `make trial` wires it into a copy of the core with study/three_level_kit/drive.patch and runs the ring there on the schematic, where at tt one revision of the block ran at 57.3% with the phases at 103.9 to 104.8% and -3.9 to -5.0% of vdd and 294 uW from vdd; but the block as it stands stops the ring with "timestep too small" at every corner, and one 8 us ring transient costs about 8 minutes of CPU, more than CI can carry over its 76 ring transients (doc/design_review.rst, "Second revision: the pair drive on kit devices"; signoff/pending).
 
 A row marked pending is listed in `signoff/pending` with its figure and reason. `doc/design_review.rst` holds the review findings, the loss split, the attempts on each missed row and the differences between the schematic and the extracted core, and `doc/design.md` the frequency plan, model, trim and bias. The datasheet is `doc/datasheet.md`.
 
@@ -73,6 +78,7 @@ Floorplan, left to right: the four stages side by side at a pitch of about 117 u
 | hyaquad_bank | binary cap_cmim bank of 150 fF units with bottom-plate switches, and the fixed tuning cap |
 | hyaquad_detector | inverter slicers, XOR gates, two-section rppd/cap_cmim low-pass filters, a single-stage buffer on each output and the fout counter output, power-gated by det_en |
 | hyaquad_core | the ring, the bias, the fast settle, the preset and the shut-down timing; the drawn cell (layout/hyaquad_core.py) |
+| hyaquad_timing | the three-level drive of one stage pair: differential slicer of its input phases, dual-slope window (holds and ramps on matched mirrors and cap_cmim, two-stage comparators), 16 um / 48 um pulse switches with their gate drivers, 16 um freewheel nmos with a bootstrap referred to the drains, arming count; not yet wired into the core |
 | hyaquad | core, detector and estimated wire loads (hyaquad_wires.spice) |
 
 ## Ports
@@ -102,6 +108,7 @@ The specification asks for no synthesised logic: enable and trim are static pins
 | detector_buffer | deck, AC, one output buffer with the tester load | buffer_pm_deg |
 | bias | deck, the whole core with en rising, phases at mid-rail, drain 1 on vss and drain 3 on vdd | bias_start_us, stage_pmos_ua, stage_nmos_ua, drain_imbalance_ua, rest_power_uw, off_nw |
 | model | command (tools/model_bench.py): AC of the phase nodes for the bank steps, the ring opened at ph1 twice for each stage's delay and large-signal node, the model in Icarus at code 1000 and swept over the common code, a transistor ring of its own | freq_err_pct, step_dnl_lsb, and the model's frequency, spacing error, amplitude, swing, efficiency, supply power and start-up beside the transistor ring's (unlocked) |
+| timing | deck, one hyaquad_timing driving two board fixtures from quadrature phase sources, at the corner and at 1.08 V, -20 C and 1.32 V, 85 C | window_deg, window_b_deg, lag_ns, lag_b_ns, lag_drift_ns, freewheel_ohm, freewheel_worst_ohm, pulse_ohm, logic_uw, drive_uw |
 | bank (signoff/hyaquad_core.toml) | deck, AC at 7 MHz on five cores, one code of bank 0 each, ring off | lsb_ff, bit1_ff ... bit3_ff, weight errors, node_pf |
 | trim | command (tools/trim_bench.py): AC of the sample's banks, characterisation at code 1000 with the detector on, the tester's sequence on the sample's model in Icarus, a verifying run, the codes held at the corner | freq_mhz, spacing_err_deg, spread_deg, eff_pct, power_uw, swing_high_pct and swing_low_pct for each phase, startup_us, reads, steps, missed |
 
@@ -126,4 +133,4 @@ make test
 
 A whole CI run (`.ci/run` on a clean clone) took 1598 s on 8 cores and 10,752 s of CPU (user and system, from `times`), about 5,400 s on 2 cores. The figures above come from that run.
 
-Other targets: `make layout` draws the core, `make lumped` draws, extracts and reduces it, `make png` rewrites `doc/hyaquad_core.png` (tools/layout_png.py), `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make model` runs the model bench at tt, `make datasheet` rewrites doc/datasheet_tables.md from the last `signoff run`, and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` applies the kit-device trial of the three-level drive (`study/three_level_kit/drive.patch`) to a copy of the sources and runs the ring, two-phase, shut-down and loop-gain benches there (`doc/three_level_kit.txt`). The trial's patch was written against the sources before the fast settle and no longer applies, so `make trial` now stops at the patch; `make losses` runs schematic blocks and was not rerun since the drawn core.
+Other targets: `make layout` draws the core, `make lumped` draws, extracts and reduces it, `make png` rewrites `doc/hyaquad_core.png` (tools/layout_png.py), `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make model` runs the model bench at tt, `make datasheet` rewrites doc/datasheet_tables.md from the last `signoff run`, and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` wires the pair drive into a copy of the sources (`study/three_level_kit/drive.patch`, which also carries the layout script that draws the two blocks beside their drains) and runs the ring bench there on the schematic (`doc/three_level_kit.txt`). `study/ratio_window_kit.py` is the ideal-element ratio-window study with the kit's figures (a study). `make losses` runs schematic blocks and was not rerun since the drawn core.

@@ -100,7 +100,7 @@ The supply power after trim is 707 uW at tt (585 uW at slow_cold, 865 uW at fast
 
 ## Detector
 
-The XOR average is vdd x spacing / 180 degrees, 6.67 mV a degree at 1.2 V, and the buffers' common gain of about 0.96 cancels in the spacings. Offset sigma over 20 mismatch samples at tt is 0.072, 0.088, 0.089 and 0.088 degree for det01 to det30 (detector bench, schematic), and each output settles to 0.1 degree within 2.78 / 3.28 / 2.29 us at tt / slow_cold / fast_hot into the tester's 30 pF and 1 MOhm. Off, it draws 0.2 uA at tt and 4.4 uA at fast_hot.
+The XOR average is vdd x spacing / 180 degrees, 6.67 mV a degree at 1.2 V, and the buffers' common gain of about 0.96 cancels in the spacings. Offset sigma over 20 mismatch samples at tt is 0.072, 0.088, 0.089 and 0.088 degree for det01 to det30 (detector bench, schematic), and each output settles to 0.1 degree within 2.78 / 3.28 / 2.29 us at tt / slow_cold / fast_hot into the tester's 30 pF and 1 MOhm. Off, it draws 0.025 uA at tt and 0.32 uA at fast_hot (detector bench supply_off_ua, schematic, outside CI).
 
 ## Model
 
