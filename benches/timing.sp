@@ -36,7 +36,7 @@ cpha pha 0 2.4p
 cphb phb 0 2.4p
 
 .save v(ina) v(inb) v(drva) v(drvb) v(xdut.upa_g) v(xdut.upb_g) v(xdut.fg) i(vdd) i(vdrv) i(l.xboarda.lind)
-.tran 0.5n 3u
+.tran 0.5n 2u
 
 .control
 set num_threads=1

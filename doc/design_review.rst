@@ -555,7 +555,7 @@ at 1.32 V, 85 C less the lag at 1.08 V, -20 C at the corner's process; one
      - row
    * - window of drva / drvb (deg)
      - 51.1 / 46.2
-     - 52.2 / 55.2
+     - 52.2 / 55.1
      - 49.8 / 43.5
      - pair_window, pair_window_b (36 to 54): drvb missed at slow_cold
    * - lag of drva / drvb (ns)
@@ -579,14 +579,14 @@ at 1.32 V, 85 C less the lag at 1.08 V, -20 C at the corner's process; one
      - 32.6
      - pair_pulse_switch (at most 50): missed at slow_cold
    * - timing logic of one pair, own supply (uW)
-     - 19.1
-     - 12.1
-     - 35.8
+     - 19.4
+     - 12.3
+     - 36.6
      - pair_logic_power (10 at tt), pair_logic_power_fast (15 at fast_hot): missed
    * - pulse switches' supply (uW)
-     - 157.7
-     - 148.9
-     - 178.3
+     - 157.8
+     - 148.8
+     - 178.4
      -
 
 The drift comes from the comparators: each is slew-limited at about 0.35 uA
@@ -1243,7 +1243,7 @@ and signoff/pending says so.
        of the half period.
      - timing bench at every corner and its supply and temperature ends;
        swing rows
-     - The window is 49.8 to 52.2 degrees (drva) and 43.5 to 55.2 (drvb)
+     - The window is 49.8 to 52.2 degrees (drva) and 43.5 to 55.1 (drvb)
        over the corners and 50.4 to 51.5 (drva) between the ends at tt
        (timing bench, schematic). The swing rows on the signed-off core are
        still the two-level drain's (pending); on the patched copy at tt the
@@ -1259,7 +1259,7 @@ and signoff/pending says so.
      - Timing-logic power.
      - 20 / 30 uW for the ring at tt / fast_hot.
      - timing bench logic_uw on its own supply
-     - 19.1 / 12.1 / 35.8 uW a pair, twice that for the ring: missed
+     - 19.4 / 12.3 / 36.6 uW a pair, twice that for the ring: missed
        (pending).
    * - R14
      - Freewheel resistance.
