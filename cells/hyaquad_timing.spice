@@ -45,8 +45,8 @@ xpc_c pc vdd cap_cmim w=8u l=8u
 * ramps r0o and r0c run from zero over the half where s is low with 9 units
 * into 45 fF and 5 units into 51 fF: they cross the hold at 0.19 and 0.39
 * of the half period, early by the chain's delay (slicer about 4 ns,
-* comparators 10 and 14 ns, timing bench at tt), so that the pulse is near
-* 45 degrees centred on the trough of ina - inb. A ramp's current is
+* comparators about 10 ns), so that the pulse is 46 to 55 degrees centred
+* within 6 ns of the trough of ina - inb (timing bench). A ramp's current is
 * steered to vss while it rests, so that its source does not rise to vdd
 * and dump its charge on the ramp as the switch closes, a 50 mV step
 xh0_i h0_s pb vdd vdd sg13_lv_pmos w=3u l=2u as=1.02p ad=1.02p ps=6.68u pd=6.68u
@@ -164,14 +164,15 @@ xfg_cas fg vdd fg_x vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=
 xfg_off fg_x fwb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * pulse switches
-* 16 um: 40 ohm at tt with a full gate, under 50 at slow_cold; the pmos three
-* times wider for the same resistance
+* 16 um nmos and the pmos three times wider for the same resistance: the
+* pmos measures 43 ohm at tt but 55 at slow_cold, over the 50 aimed at
+* (timing bench)
 xpna drva dna vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=28.2u pd=19u
 xppa drva upa_g vdrv vdrv sg13_lv_pmos w=48u l=0.13u ng=8 as=10.6p ad=9.12p ps=62.4u pd=52.9u
 xpnb drvb dnb vss vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=28.2u pd=19u
 xppb drvb upb_g vdrv vdrv sg13_lv_pmos w=48u l=0.13u ng=8 as=10.6p ad=9.12p ps=62.4u pd=52.9u
-* gate drivers: about 25 fF of nmos gate and 70 fF of pmos gate, each
-* turned within about 0.2 ns; drvb's nmos follows upa, drva's follows upb
+* gate drivers for about 25 fF of nmos gate and 70 fF of pmos gate;
+* drvb's nmos follows upa, drva's follows upb
 xdna_n dna upb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdna_p dna upb vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 xdnb_n dnb upa vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -204,7 +205,7 @@ xcnto_p counted cntb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68
 * window comparator: out high once ramp is above hold, while off is low
 .subckt hyaquad_timing_compare ramp hold out off pc vdd vss
 * 1 um by 0.5 um inputs: about 7 mV of offset sigma against a hold near
-* 0.35 V, 2% of the window's edge
+* 0.26 V at tt, 3% of the window's edge
 xin_r cm_d ramp cm_t vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xin_h first hold cm_t vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xld_d cm_d cm_d vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -216,8 +217,7 @@ xtl_sw cm_t off tl_x vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd
 * operating point at slow_cold
 xtl_off cm_t off vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xfirst_off first off vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* second stage: with the first alone the output crept up over 10 ns and
-* the window's edges came 7 and 12 ns late
+* second stage: with the first alone its output crept up over about 10 ns
 xcs second first vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcs_ld second pc vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xout_n out second vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -1321,8 +1321,8 @@ and signoff/pending says so.
      - Offsets against the depth.
      - Depth as a ratio; inputs sized for the offset.
      - swing and efficiency for each mismatch sample
-     - The window's edges are set by ramps of 0.3 to 0.5 V against 1 um by
-       0.5 um comparator inputs (about 7 mV sigma, 2% of an edge). The trim
+     - The window's edges are set by a hold near 0.26 V at tt against 1 um
+       by 0.5 um comparator inputs (about 7 mV sigma, 3% of an edge). The trim
        bench does not yet print them per sample (pending
        trim-per-sample-swing).
    * - R23

@@ -128,6 +128,12 @@ def test_main_garbled_table_fails(tmp_path, capsys):
     assert "timing_post" in capsys.readouterr().err
 
 
+def test_main_bad_vdd_fails(tmp_path):
+    write_tables(tmp_path, pair(grid()))
+    assert timing_post.main(["--vdd", "-1.2", "--folder", str(tmp_path)]) == 1
+    assert timing_post.main(["--vdd", "one", "--folder", str(tmp_path)]) == 1
+
+
 def test_main_missing_table_fails(tmp_path):
     write_tables(tmp_path, pair(grid()))
     (tmp_path / "timing_cold.dat").unlink()

@@ -43,16 +43,6 @@ def figures(data, vdd, r_load=5000.0, vmid=None, only=None):
     return result
 
 
-def _number(text, name):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{name} is not a number: {text!r}") from None
-    if not value > 0:
-        raise ValueError(f"{name} must be positive, not {text!r}")
-    return value
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ring_post.py", description=__doc__)
     parser.add_argument("--file", help="ring table (default $SIGNOFF_DIR/ring.dat)")
@@ -71,9 +61,9 @@ def main(argv=None):
         vdd_text = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
         if vdd_text is None:
             raise ValueError("no --vdd and no SIGNOFF_VDD")
-        vdd = _number(vdd_text, "vdd")
-        vmid = None if args.vmid is None else _number(args.vmid, "vmid")
-        r_load = _number(args.r_load, "r_load")
+        vdd = waves.positive_number(vdd_text, "vdd")
+        vmid = None if args.vmid is None else waves.positive_number(args.vmid, "vmid")
+        r_load = waves.positive_number(args.r_load, "r_load")
         data = waves.load(path, PHASES if args.only else COLUMNS)
         lines = [
             f"{name} = {value}" if name == "correct_order" else f"{name} = {value:.6g}"

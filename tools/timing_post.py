@@ -11,7 +11,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools.waves import MeasureError, crossings, load, window_mean
+from tools.waves import MeasureError, crossings, load, positive_number, window_mean
 
 COLUMNS = ["v(ina)", "v(inb)", "v(drva)", "v(drvb)", "v(xdut.upa_g)", "v(xdut.upb_g)", "v(xdut.fg)",
            "i(vdd)", "i(vdrv)", "i(l.xboarda.lind)"]
@@ -96,12 +96,7 @@ def main(argv=None):
         text = args.vdd if args.vdd is not None else os.environ.get("SIGNOFF_VDD")
         if text is None:
             raise ValueError("no --vdd and no SIGNOFF_VDD")
-        try:
-            corner_vdd = float(text)
-        except ValueError:
-            raise ValueError(f"vdd is not a number: {text!r}") from None
-        if not corner_vdd > 0:
-            raise ValueError(f"vdd must be positive, not {text!r}")
+        corner_vdd = positive_number(text, "vdd")
         runs = {}
         for name, vdd in RUNS.items():
             data = load(Path(folder) / f"timing_{name}.dat", COLUMNS)

@@ -65,6 +65,17 @@ def _raise_bad_row(path, rows, width):
                 raise WaveError(f"{path}: line {number}: {field!r} is not a number") from None
 
 
+def positive_number(text, name):
+    """A command-line figure that must be a positive number."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{name} is not a number: {text!r}") from None
+    if not value > 0:
+        raise ValueError(f"{name} must be positive, not {text!r}")
+    return value
+
+
 def crossings(t, v, level, edge="rise"):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
