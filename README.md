@@ -26,18 +26,18 @@ Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clon
 | detector_fout_frequency (own row) | 6.99 to 7.01 MHz | 7.000 | 7.000 | 7.000 | detector is schematic in both | | detector | met |
 | loop_gain | at least 2 | 2.02 | 1.70 | 2.39 | 2.08 / 1.74 / 2.47 | | loopgain | pending |
 | inphase_mode | at most 1 | 0.80 | 0.53 | 1.07 | 0.90 / 0.61 / 1.14 | | loopgain | pending |
-| efficiency | at least 60% | 46.3 | 51.2 | 42.4 | * | 47.1 / 50.2 / 44.7 | trim; model | pending |
+| efficiency | at least 60% | 46.3 | 51.2 | 42.7 | * | 47.1 / 50.2 / 44.7 | trim; model | pending |
 | efficiency_stretch | at least 70% at tt | 46.3 | | | * | | trim | stretch, missed |
 | frequency | 6.86 to 7.14 MHz | 6.983 | 6.916 | 6.962 | * | 6.995 / 6.665 / 7.111 | trim; model | met |
 | spacing | at most 2 deg | 0.28 | 0.64 | 0.18 | * | 0.04 / 0.04 / 0.04 | trim; model | met |
-| spacing_mismatch (20 samples at tt) | at most 2 deg | worst 1.54 (sample 19) | | | * | | trim | met |
+| spacing_mismatch (20 samples at tt) | at most 2 deg | worst 1.66 (sample 4) | | | * | | trim | met |
 | trim_landed (20 samples at tt) | at most 0 | 0 in every sample | | | * | | trim | met |
 | spread_before_trim (20 samples at tt) | at most 2 deg | worst 2.94 (sample 4) | | | | | trim | stretch, missed |
 | swing_high (each phase) | 95 to 105% | 118.7 | 122.4 | 115.0 | 117.9 / 121.8 / 114.0 | 118.6 / 123.3 / 114.6 | trim; model | pending |
 | swing_low (each phase) | -5 to 5% | -20.8 | -24.4 | -18.9 | -19.6 / -23.1 / -17.5 | -20.9 / -25.6 / -18.6 | trim; model | pending |
 | startup | at most 10 us | 1.33 | 1.87 | 0.84 | 1.10 / 1.71 / 0.78 | 1.30 / 1.95 / 0.83 | trim; model | met |
 | dc_power | at most 630 uW at tt | 707 | | | * | 700 | trim; model | pending |
-| detector_offset_01 ... _30 (sigma, 20 samples at tt) | at most 0.5 deg | 0.072, 0.088, 0.089, 0.088 | | | detector is schematic in both | | detector | met |
+| detector_offset_01 ... _30 (sigma, 20 samples at tt) | at most 0.5 deg | 0.084, 0.073, 0.084, 0.097 | | | detector is schematic in both | | detector | met |
 | detector_settle (tester load) | at most 4 us | 2.78 | 3.28 | 2.29 | detector is schematic in both | | detector | met |
 | model_frequency | at most 1% | 0.16 | 0.32 | 0.15 | | | model | met |
 | model_code_steps (own row) | at most 0.5 LSB | 0.13 | 0.12 | 0.13 | | | model | met |
@@ -131,6 +131,6 @@ Icarus Verilog runs the model (`iverilog -g2012`). Test command (pytest, then th
 make test
 ```
 
-A whole CI run (`.ci/run` on a clean clone, f1eeea4) took 1982 s on 8 cores and 14,151 s of CPU (user and system, from `times`), over the 12,000 s that a 2-core machine allows. The run before the pair drive's bench took 10,752 s. Of the difference, the timing bench costs about 400 s; the rest came with the same benches taking 14 to 30% longer on this host in these runs (ring_shutdown at tt: 70 s and 87 s for the same netlist in two runs). CPU is not yet brought back within 12,000 s. The figures above come from that run.
+A whole CI run (`.ci/run` on a clean clone, 301e5f3) took 1927 s on 8 cores and 13,679 s of CPU (user and system, from `times`), over the 12,000 s that a 2-core machine allows; the run of f1eeea4 took 14,151 s and the run before the pair drive's bench 10,752 s. Of the difference, the timing bench costs about 400 s; the rest came with the same benches taking 14 to 30% longer on this host in these runs (ring_shutdown at tt: 70 s and 87 s for the same netlist in two runs). CPU is not yet brought back within 12,000 s. The figures above come from that run.
 
 Other targets: `make layout` draws the core, `make lumped` draws, extracts and reduces it, `make png` rewrites `doc/hyaquad_core.png` (tools/layout_png.py), `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make model` runs the model bench at tt, `make datasheet` rewrites doc/datasheet_tables.md from the last `signoff run`, and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` wires the pair drive into a copy of the sources (`study/three_level_kit/drive.patch`, which also carries the layout script that draws the two blocks beside their drains) and runs the ring bench there on the schematic (`doc/three_level_kit.txt`). `study/ratio_window_kit.py` is the ideal-element ratio-window study with the kit's figures (a study). `make losses` runs schematic blocks and was not rerun since the drawn core.
