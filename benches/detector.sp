@@ -2,14 +2,20 @@ hyaquad detector bench
 
 .param period={1/7e6}
 .param edge={period/4}
-.param shift_deg=0
+* ph1 moves 10 degrees later for the gain, at a tenth of a period past a
+* whole one, where both of its versions are low
+.param shift_at={38.1*period}
+.param shift_deg=10
 
 * supply
 vsupply vdd 0 {vdd}
 
 * phases
 vphase0 source0 0 pulse(0 {vdd} 0 {edge} {edge} {edge} {period})
-vphase1 source1 0 pulse(0 {vdd} {edge + period*shift_deg/360} {edge} {edge} {edge} {period})
+vphase1 source1_first 0 pulse(0 {vdd} {edge} {edge} {edge} {edge} {period})
+vphase1_shifted source1_shifted 0 pulse(0 {vdd} {edge + period*shift_deg/360} {edge} {edge} {edge} {period})
+vshift shift 0 pulse(0 1 {shift_at} 1n 1n 1 2)
+bphase1 source1 0 v = v(shift) > 0.5 ? v(source1_shifted) : v(source1_first)
 vphase2 source2 0 pulse(0 {vdd} {2*edge} {edge} {edge} {edge} {period})
 vphase3 source3 0 pulse(0 {vdd} {3*edge} {edge} {edge} {edge} {period})
 rphase0 source0 ph0 1.7k
@@ -45,17 +51,13 @@ ccounter fout 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) vphase0#branch v(fout) vsupply#branch
-tran 0.5n 6.4u
+* 5.44 us before the shift leave a 4 us settling bound ahead of the final
+* window; the 3.76 us after it leave a final window of 7 periods after the
+* 10 degree step has settled within 0.1 degree (2.34 us at slow_cold)
+save v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) v(shift) vphase0#branch v(fout) vsupply#branch
+tran 2n 9.2u
 let ph0_current = -i(vphase0)
 let supply_current = -i(vsupply)
-wrdata detector.dat v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) ph0_current v(fout) supply_current
-* phase 1 ten degrees later for the gain
-alterparam shift_deg=10
-reset
-save v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) vphase0#branch
-tran 0.5n 6.4u
-let ph0_current = -i(vphase0)
-wrdata detector_shift.dat v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) ph0_current
+wrdata detector.dat v(det_en) v(det01) v(det12) v(det23) v(det30) v(ph0) v(shift) ph0_current v(fout) supply_current
 .endc
 .end

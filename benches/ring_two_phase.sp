@@ -33,7 +33,9 @@ xboard3 drv3 ph3 mid hyaquad_board
 .save v(ph0) v(ph1) v(ph2) v(ph3) v(en) i(vdd) i(vmid)
 * two-phase pattern held through the operating point, then released
 .ic v(ph0)={vdd} v(ph2)={vdd} v(ph1)=0 v(ph3)=0
-.tran 2n 12u
+* the last 20 cycles are judged; at slow_cold every 20-cycle window that
+* ends after 3.5 us is already in order
+.tran 2n 8u
 
 .control
 set num_threads=1

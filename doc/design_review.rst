@@ -1331,6 +1331,47 @@ and signoff/pending says so.
      - power-up with en high, every corner
      - Not yet run (pending three-level-startup).
 
+Cost of a CI run
+----------------
+
+The clean-clone run of 301e5f3 took 13,679 s of CPU against the 12,000 s
+that a 2-core machine allows. Most of it went to the detector, which costs
+about 13 s of CPU per simulated microsecond on its own (mismatch sample 9
+at tt, 9,375 accepted and 2,376 rejected time points in 2.4 us, 93% of it
+in device evaluation), and to the trim bench's characterisation runs, where
+the same detector rides on the ring (206 s against 84 s for the verify run
+without it, sample 1 at tt). Three changes buy the time back without dropping
+a sample, a corner or a row:
+
+* The detector bench is one run of 9.2 us instead of two of 6.4 us. ph1
+  moves 10 degrees later at 5.44 us, which still leaves the 4 us settling
+  bound ahead of the final window, and tools/detector.py splits the run
+  there. The readings after the shift must pass the same settling test as
+  the first ones, or the bench fails: at slow_cold the last one-period mean
+  outside 0.1 degree comes 2.34 us after the shift, against 2.60 us to the
+  final window (sample-free run, 0.5 ns steps). The maximum step went from
+  0.5 to 2 ns: the offsets of sample 9 at tt moved by 0.005 degree at most
+  and the settling time by 0.3 ns. Loosening the step control instead
+  moved the offsets too much (trtol 20: 0.013 degree; trtol 50: 0.055;
+  chgtol 1e-13: 0.13), so it was not used.
+* The trim bench raises en at 0.3 us instead of 1 us and reads every figure
+  from the last 10 cycles instead of 20. Its verify and held runs end at
+  7.3 us, so that their window starts 5.6 us after en, 1.4 us later than
+  before. Its characterisation ends at 6.3 us: truncating the 8 us runs of
+  the tt corner and 20 samples so, the detector spacings moved 0.009 degree
+  at most, the frequency 0.006% and the stage delays 0.15%.
+* ring_two_phase runs 8 us instead of 12. At slow_cold every 20-cycle
+  window that ends after 3.5 us is already in the correct order.
+
+How settled the judged cycles are was checked on the spacing of 5-cycle
+windows every 0.5 us. At tt (verify runs, the corner and 20 samples) the
+spacings move under 0.05 degree in 0.5 us from 5.5 us after en on. At
+slow_cold (process at 27 C and 1.2 V for verify, 1.08 V and -20 C for held)
+they still move 0.08 to 0.11 degree in 0.5 us at the end of the run, toward
+90 degrees, so the held spacing at slow_cold is a little pessimistic.
+The 8 us runs of 20 cycles judged a window that started 1.4 us earlier and
+so were less settled than these.
+
 Crossings
 ---------
 

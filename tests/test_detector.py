@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from tools import detector  # noqa: E402
 from tools.detector import (  # noqa: E402
-    CHANNELS, COLUMNS, SHIFT_COLUMNS, DetectorError, figures, read_table,
+    CHANNELS, COLUMNS, RUN_COLUMNS, DetectorError, figures, read_table, split_at_shift,
 )
 
 FREQUENCY = 7e6
@@ -20,13 +20,16 @@ PERIOD = 1 / FREQUENCY
 VDD = 1.2
 ENABLE = 0.4e-6
 STOP = 6.4e-6
+# the bench's one run: ph1 moves 10 degrees at SHIFT_AT
+SHIFT_AT = 38.1 * PERIOD
+RUN_STOP = SHIFT_AT + 3e-6
 
 
-def grid(seed=1):
+def grid(seed=1, stop=STOP):
     rng = np.random.default_rng(seed)
-    steps = 0.5e-9 * rng.uniform(0.3, 1.7, int(1.5 * STOP / 0.5e-9))
+    steps = 0.5e-9 * rng.uniform(0.3, 1.7, int(1.5 * stop / 0.5e-9))
     time = np.concatenate(([0.0], np.cumsum(steps)))
-    return np.append(time[time < STOP], STOP)
+    return np.append(time[time < stop], stop)
 
 
 def trapezoid(time, delay=0.0):
@@ -41,8 +44,8 @@ def square(time, frequency, edge=2e-9):
 
 
 def synthetic(spacings=(90, 90, 90, 90), tau=0.3e-6, load_off=10e-15, load_on=13e-15, seed=1,
-              fout_frequency=FREQUENCY, fout_edge=2e-9, supply_off=2e-9, supply_on=150e-6):
-    time = grid(seed)
+              fout_frequency=FREQUENCY, fout_edge=2e-9, supply_off=2e-9, supply_on=150e-6, stop=STOP):
+    time = grid(seed, stop)
     phase = trapezoid(time)
     enable = VDD * np.clip((time - ENABLE) / 3e-9 + 0.5, 0, 1)
     started = np.clip(time - ENABLE, 0, None)
@@ -57,6 +60,18 @@ def synthetic(spacings=(90, 90, 90, 90), tau=0.3e-6, load_off=10e-15, load_on=13
     # coupled charge that cancels over whole periods
     coupling = 1e-6 * np.sin(2 * np.pi * FREQUENCY * time)
     table["supply_current"] = np.where(time < ENABLE, supply_off, supply_on) + coupling
+    return table
+
+
+def shifted_run(spacings=(90, 90, 90, 90), moved=(100, 80, 90, 90), tau=0.3e-6, tau_shift=0.3e-6, shift_at=SHIFT_AT):
+    """One run of the bench: the readings step from spacings to moved at shift_at."""
+    table = synthetic(spacings, tau=tau, stop=RUN_STOP)
+    time = table["time"]
+    after = np.clip(time - shift_at, 0, None)
+    for name, spacing, spacing_moved in zip(CHANNELS, spacings, moved):
+        step = VDD * (spacing_moved - spacing) / 180
+        table[f"v({name})"] = table[f"v({name})"] + step * (1 - np.exp(-after / tau_shift))
+    table["v(shift)"] = np.clip((time - shift_at) / 1e-9 + 0.5, 0, 1)
     return table
 
 
@@ -100,13 +115,41 @@ def test_settle_of_one_exponential(tau):
 
 
 def test_gain_from_shifted_run():
-    result = figures(synthetic(), synthetic(spacings=(100, 80, 90, 90), seed=2))
+    result = figures(*split_at_shift(shifted_run()))
     assert result["gain_mv_per_deg"] == pytest.approx(1e3 * VDD / 180, rel=1e-3)
 
 
 def test_gain_sign_follows_spacing():
-    result = figures(synthetic(), synthetic(spacings=(80, 100, 90, 90), seed=2))
+    result = figures(*split_at_shift(shifted_run(moved=(80, 100, 90, 90))))
     assert result["gain_mv_per_deg"] == pytest.approx(-1e3 * VDD / 180, rel=1e-3)
+
+
+def test_split_keeps_the_first_readings_before_the_shift():
+    before, after = split_at_shift(shifted_run(spacings=(91, 89, 90, 90), moved=(101, 79, 90, 90)))
+    assert before["time"][-1] < SHIFT_AT <= after["time"][0]
+    assert figures(before)["offset01_deg"] == pytest.approx(1, abs=1e-3)
+
+
+def test_unsettled_shift_fails():
+    with pytest.raises(DetectorError, match="after the shift have not settled"):
+        figures(*split_at_shift(shifted_run(tau_shift=1.5e-6)))
+
+
+def test_short_run_after_shift_fails():
+    with pytest.raises(DetectorError, match="outside the run"):
+        figures(*split_at_shift(shifted_run(shift_at=RUN_STOP - 5 * PERIOD)))
+
+
+@pytest.mark.parametrize("shift, message", [
+    (lambda time: np.zeros_like(time), "start low and rise"),
+    (lambda time: np.ones_like(time), "start low and rise"),
+    (lambda time: (time >= time[-1]).astype(float), "end of the run"),
+])
+def test_shift_that_does_not_rise_inside_the_run_fails(shift, message):
+    table = shifted_run()
+    table["v(shift)"] = shift(table["time"])
+    with pytest.raises(DetectorError, match=message):
+        split_at_shift(table)
 
 
 def test_load_change():
@@ -215,8 +258,7 @@ def run_post(folder):
 
 
 def test_post_prints_figures(tmp_path):
-    write(tmp_path / "detector.dat", synthetic(spacings=(91, 89, 90, 90)))
-    write(tmp_path / "detector_shift.dat", synthetic(spacings=(101, 79, 90, 90), seed=2), SHIFT_COLUMNS)
+    write(tmp_path / "detector.dat", shifted_run(spacings=(91, 89, 90, 90), moved=(101, 79, 90, 90)), RUN_COLUMNS)
     completed = run_post(tmp_path)
     assert completed.returncode == 0, completed.stderr
     values = dict(line.split(" = ") for line in completed.stdout.splitlines())
@@ -228,8 +270,8 @@ def test_post_prints_figures(tmp_path):
     assert float(values["fout_freq_mhz"]) == pytest.approx(7.0, rel=1e-4)
 
 
-def test_post_without_shifted_run_fails(tmp_path):
-    write(tmp_path / "detector.dat", synthetic())
+def test_post_without_shift_column_fails(tmp_path):
+    write(tmp_path / "detector.dat", shifted_run())
     completed = run_post(tmp_path)
     assert completed.returncode != 0
-    assert "detector_shift.dat" in completed.stderr
+    assert "v(shift)" in completed.stderr

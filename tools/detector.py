@@ -3,8 +3,10 @@ import math
 import numpy as np
 
 CHANNELS = ("det01", "det12", "det23", "det30")
-SHIFT_COLUMNS = ("time", "v(det_en)", "v(ph0)", "ph0_current") + tuple(f"v({name})" for name in CHANNELS)
-COLUMNS = SHIFT_COLUMNS + ("v(fout)", "supply_current")
+COLUMNS = ("time", "v(det_en)", "v(ph0)", "ph0_current") + tuple(f"v({name})" for name in CHANNELS) + (
+    "v(fout)", "supply_current")
+# the bench's one run: ph1 moves by SHIFT_DEG where v(shift) rises
+RUN_COLUMNS = COLUMNS + ("v(shift)",)
 SHIFT_DEG = 10.0
 BAND_DEG = 0.1
 FINAL_PERIODS = 7
@@ -41,6 +43,20 @@ def read_table(path, columns=COLUMNS):
     if np.any(np.diff(table["time"]) < 0):
         raise DetectorError(f"{path}: time goes backwards")
     return table
+
+
+def split_at_shift(table):
+    """The run before ph1 moves, and the run after, split at v(shift)'s rise."""
+    shift = table["v(shift)"]
+    level = midlevel(shift)
+    if np.ptp(shift) <= 0 or shift[0] > level:
+        raise DetectorError("v(shift) does not start low and rise")
+    index = int(np.argmax(shift > level))
+    if index < 2 or len(shift) - index < 2:
+        raise DetectorError("v(shift) rises at an end of the run")
+    before = {name: values[:index] for name, values in table.items()}
+    after = {name: values[index:] for name, values in table.items()}
+    return before, after
 
 
 def crossings(time, signal, level, rising):
@@ -96,9 +112,9 @@ def offsets(readings):
     return {name: 360.0 * readings[name] / total - 90.0 for name in CHANNELS}
 
 
-def settle_time(table, period, final, band=BAND_DEG):
+def last_outside(table, period, final, start, band=BAND_DEG):
+    """Latest centre after start of a one-period mean of any reading outside the band about its final value."""
     time = table["time"]
-    start = enable_time(time, table["v(det_en)"])
     total = sum(final[name] for name in CHANNELS)
     centre = time[(time >= time[0] + period / 2) & (time <= time[-1] - period / 2)]
     last = start
@@ -108,6 +124,13 @@ def settle_time(table, period, final, band=BAND_DEG):
         outside = centre[(np.abs(error) > band) & (centre >= start)]
         if len(outside):
             last = max(last, float(outside[-1]))
+    return last
+
+
+def settle_time(table, period, final, band=BAND_DEG):
+    time = table["time"]
+    start = enable_time(time, table["v(det_en)"])
+    last = last_outside(table, period, final, start, band)
     window = time[-1] - FINAL_PERIODS * period
     if last > window:
         bound = window - start
@@ -194,7 +217,12 @@ def figures(table, shifted=None):
     result = {f"offset{name[3:]}_deg": value for name, value in offsets(final).items()}
     result["settle_us"] = settle * 1e6
     if shifted is not None:
-        moved = final_readings(shifted, period_of(shifted["time"], shifted["v(ph0)"]))
+        shifted_period = period_of(shifted["time"], shifted["v(ph0)"])
+        moved = final_readings(shifted, shifted_period)
+        # settled as the readings before the shift are, or the gain is not final
+        if last_outside(shifted, shifted_period, moved, shifted["time"][0]) > (
+                shifted["time"][-1] - FINAL_PERIODS * shifted_period):
+            raise DetectorError("the readings after the shift have not settled before the final window")
         result["gain_mv_per_deg"] = 1e3 * (moved["det01"] - final["det01"]) / SHIFT_DEG
     result["load_change_ff"] = load_change(table) * 1e15
     result.update(frequency_output(table))

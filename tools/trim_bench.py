@@ -20,9 +20,15 @@ TOLERANCE = 0.03
 F_TARGET = 7e6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
-STOP_US = 8.0
-EN_US = 1.0
-CYCLES = 20
+# en at 0.3 us; every figure is read from the last 10 whole cycles. Those of
+# the verify and held runs start 5.6 us after en, where the spacing of
+# 5-cycle windows moves under 0.05 degree in 0.5 us. The characterisation
+# ends 1 us sooner: its readings and stage fit match those of 8 us runs
+# within 0.01 degree and 0.15% (20 samples at tt).
+STOP_US = 7.3
+CHARACTERISE_US = 6.3
+EN_US = 0.3
+CYCLES = 10
 MIDDLE = (8, 8, 8, 8)
 PHASES = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)"]
 DETECTORS = ["v(det01)", "v(det12)", "v(det23)", "v(det30)"]
@@ -83,7 +89,7 @@ def bits(codes):
     return " ".join(names)
 
 
-def deck(header_path, netlist_path, codes, detector_on, values, data_path):
+def deck(header_path, netlist_path, codes, detector_on, values, data_path, stop_us=STOP_US):
     lines = [
         "hyaquad trim run",
         f".include {header_path}",
@@ -110,7 +116,7 @@ def deck(header_path, netlist_path, codes, detector_on, values, data_path):
         lines.append(f"xboard{k} drv{k} ph{k} mid hyaquad_board lind={value:.6e}")
     saved = PHASES + ["v(en)", "i(vdd)", "i(vmid)"] + (DETECTORS + ["v(fout)"] + DRAINS + CURRENTS
                                                         if detector_on else [])
-    return "\n".join(lines + control(data_path, saved, f".tran 2n {STOP_US}u")) + "\n"
+    return "\n".join(lines + control(data_path, saved, f".tran 2n {stop_us}u")) + "\n"
 
 
 def control(data_path, saved, analysis, lets=(), written=None):
@@ -242,7 +248,7 @@ def run(environment, extremes=False):
 
     # characterisation at code 1000, detector on
     columns = RING_COLUMNS
-    text = deck(trimmed_header, netlist, MIDDLE, True, values, "characterise.dat")
+    text = deck(trimmed_header, netlist, MIDDLE, True, values, "characterise.dat", CHARACTERISE_US)
     data = simulate(folder, "characterise", text, columns + DETECTORS + ["v(fout)"] + DRAINS + CURRENTS)
     t = data["time"]
     ph = [data[name] for name in PHASES]

@@ -52,7 +52,7 @@ Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clon
 
 The model's column is the model bench at code 1000 with nominal inductors, beside a transistor ring at code 1000 (6.983 / 6.643 / 7.101 MHz, 46.3 / 49.1 / 43.1%, 707 / 618 / 845 uW), while the trim rows hold trimmed codes. The model's spacing error is that of its own four stages, which the opened ring characterises as equal.
 
-The ring and trim transients run for 8 us and judge the last 20 cycles. The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows miss at every corner; efficiency and DC power miss for the same reason. The bias lines carry four times their first current so that the stage gates settle within 1 us of en (bias_startup), which costs 20 uW at rest at tt. The trim lands on 1000 x4 at tt, on 0000 x4 at slow_cold, the end of the bank with no code to spare, and on 1101 x4 at fast_hot. The bank spans about 7% of frequency from 0000 to 1111 and the ring at code 1000 spreads 6.9% over the corners, most of it the MIM spread. The three-level drive of the architecture's second revision is in the IP as a block, hyaquad_timing (one a stage pair: slicer, dual-slope window, pulse switches, bootstrapped freewheel, arming count), with its own bench and rows (timing, the rows pair_* above, figures from the timing bench on the block's schematic). It is not yet wired into the signed-off core: `make trial` wires it into a copy of the core with study/three_level_kit/drive.patch and runs the ring there on the schematic, where at tt one revision of the block ran at 57.3% with the phases at 103.9 to 104.8% and -3.9 to -5.0% of vdd and 294 uW from vdd; but the block as it stands stops the ring with "timestep too small" at every corner, and one 8 us ring transient costs about 8 minutes of CPU, more than CI can carry over its 76 ring transients (doc/design_review.rst, "Second revision: the pair drive on kit devices"; signoff/pending).
+The ring bench runs for 8 us and judges the last 20 cycles. The trim bench raises en at 0.3 us and judges the last 10 cycles: its verify and held runs end at 7.3 us and its characterisation at 6.3 us. The phases overshoot the rails by about 0.22 V, because the two-level drain drives a tank gain near 2.9, and the swing rows miss at every corner; efficiency and DC power miss for the same reason. The bias lines carry four times their first current so that the stage gates settle within 1 us of en (bias_startup), which costs 20 uW at rest at tt. The trim lands on 1000 x4 at tt, on 0000 x4 at slow_cold, the end of the bank with no code to spare, and on 1101 x4 at fast_hot. The bank spans about 7% of frequency from 0000 to 1111 and the ring at code 1000 spreads 6.9% over the corners, most of it the MIM spread. The three-level drive of the architecture's second revision is in the IP as a block, hyaquad_timing (one a stage pair: slicer, dual-slope window, pulse switches, bootstrapped freewheel, arming count), with its own bench and rows (timing, the rows pair_* above, figures from the timing bench on the block's schematic). It is not yet wired into the signed-off core: `make trial` wires it into a copy of the core with study/three_level_kit/drive.patch and runs the ring there on the schematic, where at tt one revision of the block ran at 57.3% with the phases at 103.9 to 104.8% and -3.9 to -5.0% of vdd and 294 uW from vdd; but the block as it stands stops the ring with "timestep too small" at every corner, and one 8 us ring transient costs about 8 minutes of CPU, more than CI can carry over its 76 ring transients (doc/design_review.rst, "Second revision: the pair drive on kit devices"; signoff/pending).
 
 A row marked pending is listed in `signoff/pending` with its figure and reason. `doc/design_review.rst` holds the review findings, the loss split, the attempts on each missed row and the differences between the schematic and the extracted core, and `doc/design.md` the frequency plan, model, trim and bias. The datasheet is `doc/datasheet.md`.
 
@@ -104,7 +104,7 @@ The specification asks for no synthesised logic: enable and trim are static pins
 | ring_two_phase | deck, started in the two-phase pattern by .ic | correct_order |
 | ring_shutdown | deck, en falling in steady state | drv_excursion_mv, vds_max_v |
 | loopgain | deck, AC, stages 0 and 2 with their ring loads, driven in antiphase (rotating modes) and in phase (even modes) | quad_gain, reverse_gain, inphase_gain, antiphase_gain with their frequencies, node_pf, lc_freq_mhz |
-| detector | deck, trapezoids from 1.7 kOhm at exactly 90 degrees, tester loads on the outputs and 10 pF on fout | offset01_deg ... offset30_deg, settle_us, gain_mv_per_deg, load_change_ff, fout_freq_mhz |
+| detector | deck, trapezoids from 1.7 kOhm at exactly 90 degrees, tester loads on the outputs and 10 pF on fout; one run, with ph1 moved 10 degrees later at 5.44 us for the gain | offset01_deg ... offset30_deg, settle_us, gain_mv_per_deg, load_change_ff, fout_freq_mhz |
 | detector_buffer | deck, AC, one output buffer with the tester load | buffer_pm_deg |
 | bias | deck, the whole core with en rising, phases at mid-rail, drain 1 on vss and drain 3 on vdd | bias_start_us, stage_pmos_ua, stage_nmos_ua, drain_imbalance_ua, rest_power_uw, off_nw |
 | model | command (tools/model_bench.py): AC of the phase nodes for the bank steps, the ring opened at ph1 twice for each stage's delay and large-signal node, the model in Icarus at code 1000 and swept over the common code, a transistor ring of its own | freq_err_pct, step_dnl_lsb, and the model's frequency, spacing error, amplitude, swing, efficiency, supply power and start-up beside the transistor ring's (unlocked) |

@@ -51,7 +51,7 @@ Trimmed figures use codes trimmed at 27 C and 1.2 V for the corner's process and
 
 ## Efficiency
 
-Efficiency is the power in the four 5 kOhm loads over the power from vdd, over the last 20 cycles. It misses the specification's 60% at every corner, because the two-level drain drives a tank gain near 2.9 and the phases overshoot the rails by about 0.22 V, where the clamps and junctions take the excess. Against supply at tt, code 1000 (ring bench with `--at vdd`, extracted core, outside CI):
+Efficiency is the power in the four 5 kOhm loads over the power from vdd, over the last 10 cycles of the trim bench's verify run. It misses the specification's 60% at every corner, because the two-level drain drives a tank gain near 2.9 and the phases overshoot the rails by about 0.22 V, where the clamps and junctions take the excess. Against supply at tt, code 1000 (ring bench with `--at vdd`, extracted core, outside CI):
 
 | vdd | frequency | efficiency | supply power |
 |---|---|---|---|
