@@ -1287,7 +1287,15 @@ and signoff/pending says so.
      - Held codes under mismatch not in CI.
      - Worst three samples held at both ends in CI.
      - trim bench
-     - Not yet done (pending spacing-held-corners).
+     - Every run whose spacing after trim is above 1 degree, half the
+       row's limit, is held at 1.08 V, -20 C and at 1.32 V, 85 C, and its
+       worst spacing is the figure that spacing_mismatch judges. Rather
+       than a fixed list of three, the rule follows the design: at tt the
+       samples above 1 degree were 4, 19 and 2 (1.72, 1.54 and 1.09
+       degrees), the three largest. Held, they gave 1.62 and 1.63 (sample
+       4), 1.55 and 1.32 (sample 19), 1.13 and 0.78 degrees (sample 2) at
+       the cold and hot ends (trim bench run by hand on each sample's
+       extracted netlist, tt). make held still holds all 20.
    * - R18
      - Window polarity in the plan's indices.
      - drv[k] to vdd where ph[k+1] < ph[k+3].

@@ -102,6 +102,13 @@ def test_held_extremes_are_the_specification_ends():
     assert sorted(trim_bench.EXTREMES) == [(1.08, -20.0), (1.32, 85.0)]
 
 
+@pytest.mark.parametrize("spacing, every, held", [
+    (0.99, False, False), (1.01, False, True), (0.2, True, True), (1.5, True, True),
+])
+def test_runs_held_at_the_ends(spacing, every, held):
+    assert trim_bench.hold_at_extremes(spacing, every) is held
+
+
 def test_unknown_option_fails():
     with pytest.raises(SystemExit):
         trim_bench.main(["--held"])

@@ -36,8 +36,11 @@ RING_COLUMNS = PHASES + ["v(en)", "i(vdd)", "i(vmid)"]
 LIMITS = {"spacing_deg": 2.0, "f_low": 6.86e6, "f_high": 7.14e6}
 DRAINS = ["v(drv0)", "v(drv1)", "v(drv2)", "v(drv3)"]
 CURRENTS = ["i(l.xboard0.lind)", "i(l.xboard1.lind)", "i(l.xboard2.lind)", "i(l.xboard3.lind)"]
-# supply and temperature ends at which landed codes are held again (--held-extremes)
+# supply and temperature ends at which landed codes are held again: in
+# every run whose spacing after trim is above half the row's 2 degrees, in
+# all runs with --held-extremes
 EXTREMES = ((1.08, -20.0), (1.32, 85.0))
+HOLD_ABOVE_DEG = 1.0
 
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -213,6 +216,10 @@ def model_parameters(data, vdd, values, steps, detected_v):
     return params, freq
 
 
+def hold_at_extremes(spacing_err_deg, every=False):
+    return every or spacing_err_deg > HOLD_ABOVE_DEG
+
+
 def held_extremes(folder, header_text, netlist, codes, values):
     """Worst spacing error with the landed codes held at each supply and temperature end."""
     errors = {}
@@ -297,7 +304,7 @@ def run(environment, extremes=False):
     notes.append(f"tester: {len(sequence.reads)} reads, {len(sequence.steps)} steps, "
                  f"{sequence.test_time_us:g} us")
     figures = dict(held)
-    if extremes:
+    if hold_at_extremes(verify["spacing_err_deg"], extremes):
         errors = held_extremes(folder, header_text, netlist, sequence.codes, values)
         for (vdd, temp), error in errors.items():
             notes.append(f"held at {vdd:g} V and {temp:g} C: spacing_err_deg {error:.4g}")
@@ -314,7 +321,8 @@ def run(environment, extremes=False):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="trim_bench.py", description=__doc__, allow_abbrev=False)
     parser.add_argument("--held-extremes", action="store_true",
-                        help="also hold the landed codes at 1.08 V, -20 C and 1.32 V, 85 C; spacing_err_deg is the worst")
+                        help="hold the landed codes at 1.08 V, -20 C and 1.32 V, 85 C in every run, not only in runs "
+                             "whose spacing after trim is above 1 degree; spacing_err_deg is the worst")
     args = parser.parse_args(argv)
     try:
         notes, figures = run(os.environ, args.held_extremes)

@@ -14,7 +14,7 @@ The signal travels round the ring against the clock order: stage k drives ph[k] 
 
 ## Results
 
-Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clone). hyaquad_core is the drawn layout (layout/hyaquad_core.py), extracted by Magic through `signoff extract` and reduced by tools/lump.py; every row below runs on that extracted core. The detector (hyaquad_detector) and the wiring to the pads (hyaquad_wires.spice) are still schematics, which is why signoff labels the rows of benches that hold them "on the schematic". The real-number model (model/hyaquad.sv) takes its parameters from block runs on the extracted core at each corner and is compared with a transistor ring of its own; its column gives its figures at code 1000. Binding rows use codes trimmed at 27 C and 1.2 V for the corner's process and held at the corner's supply and temperature. Samples are 20 mismatch draws at tt, each with its own inductor values within 3%. The schematic column comes from `signoff sim ... --schematic` on the same sources, outside CI.
+Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clone). hyaquad_core is the drawn layout (layout/hyaquad_core.py), extracted by Magic through `signoff extract` and reduced by tools/lump.py; every row below runs on that extracted core. The detector (hyaquad_detector) and the wiring to the pads (hyaquad_wires.spice) are still schematics, which is why signoff labels the rows of benches that hold them "on the schematic". The real-number model (model/hyaquad.sv) takes its parameters from block runs on the extracted core at each corner and is compared with a transistor ring of its own; its column gives its figures at code 1000. Binding rows use codes trimmed at 27 C and 1.2 V for the corner's process and held at the corner's supply and temperature. A run whose spacing after trim is above 1 degree is also held at 1.08 V, -20 C and at 1.32 V, 85 C, and spacing and spacing_mismatch judge its worst. Samples are 20 mismatch draws at tt, each with its own inductor values within 3%. The schematic column comes from `signoff sim ... --schematic` on the same sources, outside CI.
 
 | row | limit | tt | slow_cold | fast_hot | schematic (tt / slow_cold / fast_hot) | model (tt / slow_cold / fast_hot, code 1000) | bench | status |
 |---|---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The specification asks for no synthesised logic: enable and trim are static pins
 | model | command (tools/model_bench.py): AC of the phase nodes for the bank steps, the ring opened at ph1 twice for each stage's delay and large-signal node, the model in Icarus at code 1000 and swept over the common code, a transistor ring of its own | freq_err_pct, step_dnl_lsb, and the model's frequency, spacing error, amplitude, swing, efficiency, supply power and start-up beside the transistor ring's (unlocked) |
 | timing | deck, one hyaquad_timing driving two board fixtures from quadrature phase sources, at the corner and at 1.08 V, -20 C and 1.32 V, 85 C | window_deg, window_b_deg, lag_ns, lag_b_ns, lag_drift_ns, freewheel_ohm, freewheel_worst_ohm, pulse_ohm, logic_uw, drive_uw |
 | bank (signoff/hyaquad_core.toml) | deck, AC at 7 MHz on five cores, one code of bank 0 each, ring off | lsb_ff, bit1_ff ... bit3_ff, weight errors, node_pf |
-| trim | command (tools/trim_bench.py): AC of the sample's banks, characterisation at code 1000 with the detector on, the tester's sequence on the sample's model in Icarus, a verifying run, the codes held at the corner | freq_mhz, spacing_err_deg, spread_deg, eff_pct, power_uw, swing_high_pct and swing_low_pct for each phase, startup_us, reads, steps, missed |
+| trim | command (tools/trim_bench.py): AC of the sample's banks, characterisation at code 1000 with the detector on, the tester's sequence on the sample's model in Icarus, a verifying run, the codes held at the corner, and at 1.08 V, -20 C and 1.32 V, 85 C where the spacing after trim is above 1 degree | freq_mhz, spacing_err_deg, spread_deg, eff_pct, power_uw, swing_high_pct and swing_low_pct for each phase, startup_us, reads, steps, missed |
 
 The model's own testbench (model/hyaquad_tb.sv) checks its figures against its waveforms and its detector settling, the tester's sequence (model/trim_tester.sv) prints every read and step, and pytest runs both in Icarus on parameter sets with known answers: equal stages at the LC resonance, known offsets of both signs in both orders, sensitivities three times off the nominal, a bank offset beyond the range, and garbled detector readings. The measurement scripts in `tools/` (numpy) and the netlist reduction (tools/lump.py) have pytest tests in `tests/` on inputs with known answers.
 
