@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from tools.phases import correct_order, drain_excursion, frequency, spacing_error, spacings, startup_us, swing
+from tools.phases import (
+    correct_order, drain_excursion, frequency, rail_share, spacing_error, spacings, startup_us, swing,
+)
 from tools.waves import MeasureError
 
 VDD = 1.2
@@ -170,6 +172,45 @@ def test_swing_needs_four_phases(synth):
     t, ph = synth.ring()
     with pytest.raises(ValueError, match="four phases"):
         swing(t, ph[:3], VDD, 20)
+
+
+def test_rail_share_of_a_trapezoid(synth):
+    # flat for 0.4 of the period at each rail, and 5% of each 0.1-period ramp
+    t, ph = synth.ring()
+    high, low = rail_share(t, ph, VDD, 20)
+    assert high == pytest.approx([41] * 4, abs=1e-6)
+    assert low == pytest.approx([41] * 4, abs=1e-6)
+
+
+@pytest.mark.parametrize("highs, expected", [
+    ([1.32, 1.2, 1.2, 1.2], [20 * 0.12 / 1.32, 41, 41, 41]),
+    ([1.2, 1.2, 1.2, 1.32], [41, 41, 41, 20 * 0.12 / 1.32]),
+])
+def test_rail_share_leaves_out_tops_past_the_band(synth, highs, expected):
+    # a top at 110% of vdd only crosses the band on its ramps, 0.12 V of 1.32 V each
+    t, ph = synth.ring(lows=[0.0] * 4, highs=highs)
+    high, low = rail_share(t, ph, VDD, 20)
+    # the sampled corners of the trapezoid cost a few 1e-5 %
+    assert high == pytest.approx(expected, abs=1e-3)
+    assert low == pytest.approx([40 + 20 * 0.06 / highs_k for highs_k in highs], abs=1e-3)
+
+
+def test_rail_share_counts_lows_below_vss(synth):
+    # a low at -2% of vdd is within the band: flat 40%, and 0.084 V of each 1.224 V ramp
+    t, ph = synth.ring(lows=[-0.024, 0.0, 0.0, 0.0], highs=[1.2] * 4)
+    high, low = rail_share(t, ph, VDD, 20)
+    assert low == pytest.approx([40 + 20 * 0.084 / 1.224, 41, 41, 41], abs=1e-6)
+    assert high[0] == pytest.approx(40 + 20 * 0.06 / 1.224, abs=1e-6)
+
+
+def test_rail_share_fails_on_bad_input(synth):
+    t, ph = synth.ring()
+    with pytest.raises(ValueError, match="four phases"):
+        rail_share(t, ph[:3], VDD, 20)
+    ph[2] = ph[2].copy()
+    ph[2][100] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        rail_share(t, ph, VDD, 20)
 
 
 def drains(synth, t, lows, highs):

@@ -15,7 +15,7 @@ VDD = 1.2
 PERIOD = 1 / 7e6
 T_EN, T_ON = 0.5e-6, 21 * PERIOD
 NAMES = (["correct_order", "startup_us", "freq_mhz", "spacing_err_deg"] + ["swing_high_pct"] * 4
-         + ["swing_low_pct"] * 4 + ["eff_pct", "power_uw", "drv_excursion_mv", "drv_over_mv", "drv_under_mv"])
+         + ["swing_low_pct"] * 4 + ["rail_high_pct"] * 4 + ["rail_low_pct"] * 4 + ["eff_pct", "power_uw", "drv_excursion_mv", "drv_over_mv", "drv_under_mv"])
 HEADER = ["time", "v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)", "v(drv0)", "v(drv1)", "v(drv2)", "v(drv3)",
           "v(en)", "i(vdd)", "i(vmid)"]
 LOWS = [-0.036, 0.036, 0.0, -0.06]

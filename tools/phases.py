@@ -132,6 +132,38 @@ def swing(t, phases, vdd, cycles=20):
     return [float(value) for value in high_pct], [float(value) for value in low_pct]
 
 
+def _time_above(t, v, level, start, stop):
+    """Time that the piecewise-linear v spends above level between start and stop."""
+    inner = (t > start) & (t < stop)
+    tw = np.concatenate(([start], t[inner], [stop]))
+    vw = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(stop, t, v)])) - level
+    a, b, dt = vw[:-1], vw[1:], np.diff(tw)
+    above = np.where((a > 0) & (b > 0), dt, 0.0)
+    falling = (a > 0) & (b <= 0)
+    rising = (a <= 0) & (b > 0)
+    above[falling] = dt[falling] * a[falling] / (a[falling] - b[falling])
+    above[rising] = dt[rising] * b[rising] / (b[rising] - a[rising])
+    return float(above.sum())
+
+
+def rail_share(t, phases, vdd, cycles=20, band=0.05):
+    """Share of the last whole cycles, in %, that each phase spends within band x vdd of vdd and of vss."""
+    t, stack = _inputs(t, phases)
+    if not np.all(np.isfinite(stack)):
+        raise ValueError("a phase holds a value that is not finite")
+    edges = last_edges(t, stack[0], vdd, cycles)
+    span = edges[-1] - edges[0]
+    high, low = [], []
+    for v in stack:
+        near_high = _time_above(t, v, (1 - band) * vdd, *edges[[0, -1]]) - _time_above(
+            t, v, (1 + band) * vdd, *edges[[0, -1]])
+        near_low = _time_above(t, v, -band * vdd, *edges[[0, -1]]) - _time_above(
+            t, v, band * vdd, *edges[[0, -1]])
+        high.append(100 * near_high / span)
+        low.append(100 * near_low / span)
+    return high, low
+
+
 def drain_excursion(t, ph0, drains, vdd, cycles=20):
     """How far the drains go past vdd and below vss over the last whole cycles, in mV, never negative."""
     t, stack = _inputs(t, drains, "drains")

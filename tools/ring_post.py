@@ -24,6 +24,7 @@ def figures(data, vdd, r_load=5000.0, vmid=None, only=None):
         return result
     spacing = phases.spacings(t, ph, vdd, CYCLES)
     high, low = phases.swing(t, ph, vdd, CYCLES)
+    near_high, near_low = phases.rail_share(t, ph, vdd, CYCLES)
     power_figures = power.efficiency(t, ph, data["i(vdd)"], data["i(vmid)"], vdd, vmid, r_load, CYCLES)
     drains = phases.drain_excursion(t, ph[0], [data[name] for name in DRAINS], vdd, CYCLES)
     result += [
@@ -33,6 +34,9 @@ def figures(data, vdd, r_load=5000.0, vmid=None, only=None):
     ]
     result += [("swing_high_pct", value) for value in high]
     result += [("swing_low_pct", value) for value in low]
+    # share of the period within 5% of vdd and of vss
+    result += [("rail_high_pct", value) for value in near_high]
+    result += [("rail_low_pct", value) for value in near_low]
     result += [
         ("eff_pct", power_figures["eff_pct"]),
         ("power_uw", power_figures["power_uw"]),

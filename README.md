@@ -100,7 +100,7 @@ The specification asks for no synthesised logic: enable and trim are static pins
 
 | bench | kind | prints |
 |---|---|---|
-| ring | deck, en rising from rest, code 1000 | correct_order, startup_us, freq_mhz, idle_ua, efficiency figures, swing for each phase, drv_excursion_mv (steady state) |
+| ring | deck, en rising from rest, code 1000 | correct_order, startup_us, freq_mhz, idle_ua, efficiency figures, swing for each phase, rail_high_pct and rail_low_pct (share of the period within 5% of vdd and of vss) for each phase, drv_excursion_mv (steady state) |
 | ring_two_phase | deck, started in the two-phase pattern by .ic | correct_order |
 | ring_shutdown | deck, en falling in steady state | drv_excursion_mv, vds_max_v |
 | loopgain | deck, AC, stages 0 and 2 with their ring loads, driven in antiphase (rotating modes) and in phase (even modes) | quad_gain, reverse_gain, inphase_gain, antiphase_gain with their frequencies, node_pf, lc_freq_mhz |
