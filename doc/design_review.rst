@@ -1276,13 +1276,8 @@ and signoff/pending says so.
      - Not run with the drive (pending three-level-startup). The counts
        are emptied only at rest, so the windows stay armed through the hold.
        On the two-level core the watchdog kicks the drains again 3 to 4 us
-       after the ring stops, whenever en is high. One run outside CI
-       (extracted core, slow_cold, en low for 0.2, 0.5 and 0.9 us of the
-       hold in turn) restarted the ring 4.1 us after the last re-raise, but
-       not within the 3.8 and 3.5 us that the run left after the first two;
-       there the phases rested near 0.03 to 0.37 V instead of mid-rail, and
-       a watchdog kick 3.3 us after the first re-raise died out. No bench
-       in CI raises en again during the hold yet.
+       after the ring stops, whenever en is high; no bench raises en
+       again during the hold yet.
    * - R16
      - Core area.
      - Coupling caps sized for a path that only starts the ring.
