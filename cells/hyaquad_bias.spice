@@ -47,14 +47,6 @@ xrepp vbp vbp vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=4 as=6.0p ad=4.4p ps=34.2u
 * line then discharges it through xkick_sense, and nothing is drawn
 * after that. A core that stops later is restarted only by the next en.
 xkick_pre kick en vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* a weak pull-up keeps kick high while the core is off with en high, as
-* when en is tied to the supply and the core stays off through the ramp;
-* about 0.6 uA, which xkick_sense outweighs many times once the core runs.
-* Its long gate hangs on an inverter of its own: on enb it slowed the
-* enable edge and the start by 30 to 150 ns at slow_cold
-xkeep_n keep_g en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xkeep_p keep_g en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xkick_keep kick keep_g vdd vdd sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * sensed on the nmos line, which rises only once the core runs: as a 1/4
 * copy of the line's replica it empties kick within tens of ns at every
 * corner, even with the 40 to 60 fF that the drawn wiring puts on kick. Sensed on

@@ -90,29 +90,6 @@ xh_p1 h_x en vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.6
 xh_p2 hold hold_x h_x vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xh_n1 hold en vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xh_n2 hold hold_x vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* hold_x = nand(hold_d, not stalled): a stall re-arms the preset
-xhx_n1 hold_x hold_d hx_s vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhx_n2 hx_s wdb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xhx_p1 hold_x hold_d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xhx_p2 hold_x wdb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* restart watchdog
-* the preset fires once, as the delay line runs out; powered up with en
-* tied high it fires during the supply ramp, where the ring cannot grow
-* from it, and the ring stays at rest. wd charges from a copy of the stage
-* pmos bias (none while en is low) and is emptied every cycle in which ph0
-* rises above ph2; at rest, when they are equal, it reaches the inverter's
-* threshold in 3 to 4 us (tt, slow_cold), and the stall re-arms the preset,
-* whose pulse kicks the drains again and empties wd
-xwd_i wd vbp vdd vdd sg13_lv_pmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwd_run wd ph0 ph2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwd_rst wd pre_d2 vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwd_off wd enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xcwd wd vss cap_cmim w=12u l=12u
-* threshold near 0.7 vdd: while the ring runs, wd is emptied to ph2's low
-* every cycle but lifted to about mid-rail less a threshold where ph0 and
-* ph2 cross; the long nmos also keeps the crossbar current small as wd
-* crosses the threshold slowly
-xwdb_n wdb wd vss vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xwdb_p wdb wd vdd vdd sg13_lv_pmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xhx_n hold_x hold_d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xhx_p hold_x hold_d vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends hyaquad_core

@@ -1275,9 +1275,6 @@ and signoff/pending says so.
      - ring with en pulses, every corner
      - Not run with the drive (pending three-level-startup). The counts
        are emptied only at rest, so the windows stay armed through the hold.
-       On the two-level core the watchdog kicks the drains again 3 to 4 us
-       after the ring stops, whenever en is high; no bench raises en
-       again during the hold yet.
    * - R16
      - Core area.
      - Coupling caps sized for a path that only starts the ring.
@@ -1334,21 +1331,13 @@ and signoff/pending says so.
      - swing and efficiency for each mismatch sample
      - The window's edges are set by a hold near 0.26 V at tt against 1 um
        by 0.5 um comparator inputs (about 7 mV sigma, 3% of an edge). The trim
-       bench prints swing_high_pct, swing_low_pct and eff_pct in every
-       sample's run (its log in the run folder, two-level core); no row
-       judges them per sample, and none of them is yet a three-level figure.
+       bench does not yet print them per sample (pending
+       trim-per-sample-swing).
    * - R23
      - Power-up with en tied to the supply.
      - Kick repeated until the ring rotates.
      - power-up with en high, every corner
-     - The two-level core did not start at slow_cold (ph0 still at mid-rail
-       9 us after the supply settled, extracted): the bias reference's kick
-       node was never charged and the preset fired during the ramp
-       (doc/failures/powerup-en-tied.md). A weak pull-up now holds the kick
-       node high, and a watchdog re-arms the preset until the ring rotates.
-       ring_powerup ramps the supply from 0 over 5 us with en tied to it, at
-       every corner in CI (rows function_powerup and powerup_startup). Not
-       yet run with the three-level drive (pending three-level-startup).
+     - Not yet run (pending three-level-startup).
 
 Cost of a CI run
 ----------------

@@ -409,7 +409,7 @@ def control_rows():
     # as a stage and no wider than it must be
     return pack(nmos + core_n) + pack(pmos + core_p) + [
         [(bias + "xref", 6), "xrpre", ("xrhold", 6), bias + "xdecn", bias + "xdecp", "xcpre"],
-        ["xchold", "xcf", "xcfb", "xcwd"],
+        ["xchold", "xcf", "xcfb"],
     ]
 
 
@@ -477,10 +477,7 @@ base = level + 1.2
 x, spines, stage_span = 0.0, [], []
 for rows, nets in zip(BLOCKS, block_nets):
     outside = nets & shared
-    # room on the left for a spine of every net that leaves its row
-    rows_of = [nets_of([items]) for items in rows]
-    spined = {net for net in nets if net in outside or sum(net in row for row in rows_of) > 1}
-    x += 0.6 * (len(spined) + 2)
+    x += 0.6 * (len(outside) + 8)
     block_spines, right, _ = draw_block(x, base, rows, outside)
     spines.append(block_spines)
     stage_span.append((min(spine for spine, _, _ in block_spines.values()), right))

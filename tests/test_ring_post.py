@@ -80,33 +80,6 @@ def test_environment_and_only(synth, tmp_path, capsys, monkeypatch):
     assert code == 0 and out == "correct_order = 1\n"
 
 
-def write_powerup(synth, path, ramp_us, top=VDD):
-    # the supply ramps from 0 over ramp_us to top; the ring is at full swing from T_ON
-    t, ph = synth.ring(cycles=50.5, envelope=lambda t: np.select([t < T_EN, t < T_ON], [0.0, 0.5], 1.0))
-    columns = {f"v(ph{k})": v for k, v in enumerate(ph)}
-    columns.update({"time": t, "v(vdd)": top * np.clip(t / (ramp_us * 1e-6), 0, 1)})
-    return synth.write_table(path, columns, HEADER[:5] + ["v(vdd)"])
-
-
-@pytest.mark.parametrize("ramp_us", [1.0, 2.0])
-def test_powerup_counts_from_the_supply_at_1v08(synth, tmp_path, capsys, ramp_us):
-    path = write_powerup(synth, tmp_path / "ring.dat", ramp_us)
-    code, figures, _, err = run(["--file", str(path), "--vdd", "1.2", "--only", "powerup"], capsys)
-    assert code == 0, err
-    assert list(figures) == ["correct_order", "powerup_us"]
-    supply_low = ramp_us * 1e-6 * 1.08 / 1.2
-    assert float(figures["powerup_us"]) == pytest.approx((T_ON - supply_low) * 1e6, abs=2e-3)
-
-
-def test_powerup_needs_the_supply(synth, tmp_path, capsys):
-    path = write_powerup(synth, tmp_path / "ring.dat", 1.0, top=1.0)
-    code, _, out, err = run(["--file", str(path), "--vdd", "1.2", "--only", "powerup"], capsys)
-    assert code != 0 and out == "" and "never rises through 1.08 V" in err
-    path = write_ring(synth, tmp_path / "ring.dat")
-    code, _, out, err = run(["--file", str(path), "--vdd", "1.2", "--only", "powerup"], capsys)
-    assert code != 0 and out == "" and "v(vdd)" in err
-
-
 def test_only_order_needs_no_drains(synth, tmp_path, capsys):
     path = write_ring(synth, tmp_path / "ring.dat", header=HEADER[:5] + HEADER[9:])
     code, _, out, _ = run(["--file", str(path), "--vdd", "1.2", "--only", "correct_order"], capsys)

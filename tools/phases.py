@@ -97,17 +97,15 @@ def correct_order(t, phases, vdd, cycles=20):
     return int(table.order.all() and np.all(swing > 0.8 * vdd))
 
 
-def startup_us(t, phases, en, vdd, cycles=10, en_level=None):
-    """From en rising through en_level (vdd/2 unless given) to the first of the cycles in order at full swing."""
+def startup_us(t, phases, en, vdd, cycles=10):
     t, stack = _inputs(t, phases)
     level = vdd / 2
-    start = level if en_level is None else en_level
     en = np.asarray(en, dtype=float)
-    if en[0] >= start:
-        raise MeasureError(f"en is already above {start:g} V at the start of the record")
-    enable = crossings(t, en, start, "rise")
+    if en[0] >= level:
+        raise MeasureError("en is already above vdd/2 at the start of the record")
+    enable = crossings(t, en, level, "rise")
     if not enable.size:
-        raise MeasureError(f"en never rises through {start:g} V")
+        raise MeasureError("en never rises through vdd/2")
     edges = crossings(t, stack[0], level, "rise")
     edges = edges[edges >= enable[0]]
     if len(edges) < cycles + 1:

@@ -13,8 +13,6 @@ PHASES = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)"]
 DRAINS = ["v(drv0)", "v(drv1)", "v(drv2)", "v(drv3)"]
 COLUMNS = PHASES + DRAINS + ["v(en)", "i(vdd)", "i(vmid)"]
 CYCLES = 20
-# the specification's lowest supply: power-up start-up counts from it
-SUPPLY_LOW = 1.08
 
 
 def figures(data, vdd, r_load=5000.0, vmid=None, only=None):
@@ -22,9 +20,7 @@ def figures(data, vdd, r_load=5000.0, vmid=None, only=None):
     ph = [data[name] for name in PHASES]
     order = phases.correct_order(t, ph, vdd, CYCLES)
     result = [("correct_order", order)]
-    if only == "powerup" and order:
-        return result + [("powerup_us", phases.startup_us(t, ph, data["v(vdd)"], vdd, en_level=SUPPLY_LOW))]
-    if only or not order:
+    if only == "correct_order" or not order:
         return result
     spacing = phases.spacings(t, ph, vdd, CYCLES)
     high, low = phases.swing(t, ph, vdd, CYCLES)
@@ -57,8 +53,7 @@ def main(argv=None):
     parser.add_argument("--vdd", help="supply in V (default $SIGNOFF_VDD)")
     parser.add_argument("--vmid", help="mid rail in V (default vdd/2)")
     parser.add_argument("--r-load", default="5000", help="load per phase in ohm (default 5000)")
-    parser.add_argument("--only", choices=["correct_order", "powerup"],
-                        help="correct_order alone, or with powerup_us, from v(vdd) reaching 1.08 V")
+    parser.add_argument("--only", choices=["correct_order"])
     args = parser.parse_args(argv)
     try:
         if args.file:
@@ -73,7 +68,7 @@ def main(argv=None):
         vdd = waves.positive_number(vdd_text, "vdd")
         vmid = None if args.vmid is None else waves.positive_number(args.vmid, "vmid")
         r_load = waves.positive_number(args.r_load, "r_load")
-        data = waves.load(path, {None: COLUMNS, "correct_order": PHASES, "powerup": PHASES + ["v(vdd)"]}[args.only])
+        data = waves.load(path, PHASES if args.only else COLUMNS)
         lines = [
             f"{name} = {value}" if name == "correct_order" else f"{name} = {value:.6g}"
             for name, value in figures(data, vdd, r_load, vmid, args.only)

@@ -20,8 +20,6 @@ Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clon
 |---|---|---|---|---|---|---|---|---|
 | function_typical, function (correct order from en) | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | | ring | met |
 | function_two_phase (own row) | at least 1 | 1 | 1 | 1 | 1 / 1 / 1 | | ring_two_phase | met |
-| function_powerup (own row; supply ramped over 5 us, en tied to it) | at least 1 | 1 | 1 | 1 | not run | | ring_powerup | met |
-| powerup_startup (own row; from the supply at 1.08 V) | at most 10 us | 0.72 | 0.14 | 0.33 | not run | | ring_powerup | met |
 | shutdown_excursion (own row) | at most 300 mV | 145 | 141 | 24 | 24 / 27 / 23 | | ring_shutdown | met |
 | bias_startup (own row) | at most 1 us | 0.74 | 0.97 | 0.73 | 0.67 / 0.93 / 0.64 | | bias | met |
 | detector_buffer_phase_margin (own row) | at least 45 deg | 86.5 | 87.0 | 85.9 | detector is schematic in both | | detector_buffer | met |
@@ -104,7 +102,6 @@ The specification asks for no synthesised logic: enable and trim are static pins
 |---|---|---|
 | ring | deck, en rising from rest, code 1000 | correct_order, startup_us, freq_mhz, idle_ua, efficiency figures, swing for each phase, rail_high_pct and rail_low_pct (share of the period within 5% of vdd and of vss) for each phase, drv_excursion_mv (steady state) |
 | ring_two_phase | deck, started in the two-phase pattern by .ic | correct_order |
-| ring_powerup | deck, supply and mid-rail ramped from 0 over 5 us with en and the code's ones tied to the supply | correct_order, powerup_us (from the supply reaching 1.08 V) |
 | ring_shutdown | deck, en falling in steady state | drv_excursion_mv, vds_max_v |
 | loopgain | deck, AC, stages 0 and 2 with their ring loads, driven in antiphase (rotating modes) and in phase (even modes) | quad_gain, reverse_gain, inphase_gain, antiphase_gain with their frequencies, node_pf, lc_freq_mhz |
 | detector | deck, trapezoids from 1.7 kOhm at exactly 90 degrees, tester loads on the outputs and 10 pF on fout; one run, with ph1 moved 10 degrees later at 5.44 us for the gain | offset01_deg ... offset30_deg, settle_us, gain_mv_per_deg, load_change_ff, fout_freq_mhz |

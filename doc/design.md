@@ -37,7 +37,7 @@ The trim is a tester sequence (model/trim_tester.sv) that runs on the model of e
 
 ## Start-up and shut-down
 
-With en low the bias lines sit at the rails, every gate is pulled off and nothing draws current. When en rises the reference starts from its kick, and until the shut-down delay line has run out (1.1 us at tt, 1.8 us at slow_cold, bias bench, extracted) switches tie each stage gate to its bias line (fast in hyaquad_core, xfastn and xfastp in hyaquad_driver), so that the gates do not have to charge through their 250 kOhm resistors: each gate carries about 2.1 pF of coupling, a 0.6 us pole. The signals that open the switches change slowly (fast falls over 70 to 100 ns and fastb rises over 210 to 250 ns at tt and slow_cold, bias bench, extracted), so the switches' charge goes back into the lines. About 1 us after en, once the gates are biased, the preset pulls drv0 down and drv2 up for a quarter period. A watchdog then times how long ph0 has gone without rising above ph2. Its cap (wd, 0.2 pF) charges from a copy of the stage pmos bias and is emptied in every cycle of a running ring; at rest it reaches the threshold of a skewed inverter (about 0.7 vdd) after 2 to 4 us and re-arms the preset, which kicks the drains again. This is what starts the ring when en is tied to the supply, where the first pulse fires during the supply ramp, and the bias reference's kick node is held high by a weak pull-up for the same case. While the ring runs, wd peaks at 0.21, 0.31 and 0.42 V at slow_cold, tt and fast_hot (power-up deck on the schematic), where ph0 and ph2 cross. When en falls, hold rises and, on the same edge, pulls each pmos gate to vdd and each nmos gate to vdd, so that the tanks ring down into the loads for about 1 us; a weak switch then turns the nmos off over about 0.5 us.
+With en low the bias lines sit at the rails, every gate is pulled off and nothing draws current. When en rises the reference starts from its kick, and until the shut-down delay line has run out (1.1 us at tt, 1.8 us at slow_cold, bias bench, extracted) switches tie each stage gate to its bias line (fast in hyaquad_core, xfastn and xfastp in hyaquad_driver), so that the gates do not have to charge through their 250 kOhm resistors: each gate carries about 2.1 pF of coupling, a 0.6 us pole. The signals that open the switches change slowly (fast falls over 70 to 100 ns and fastb rises over 210 to 250 ns at tt and slow_cold, bias bench, extracted), so the switches' charge goes back into the lines. About 1 us after en, once the gates are biased, the preset pulls drv0 down and drv2 up for a quarter period. When en falls, hold rises and, on the same edge, pulls each pmos gate to vdd and each nmos gate to vdd, so that the tanks ring down into the loads for about 1 us; a weak switch then turns the nmos off over about 0.5 us.
 
 ## Bias
 
