@@ -1370,10 +1370,6 @@ a sample, a corner or a row:
   at most, the frequency 0.006% and the stage delays 0.15%.
 * ring_two_phase runs 8 us instead of 12. At slow_cold every 20-cycle
   window that ends after 3.5 us is already in the correct order.
-* The model bench's two chain runs (the ring opened at ph1) end at 6 us
-  instead of 7. The stage delays fitted over their last 10 cycles move 0.14
-  to 0.18% between the two, and the model's frequency at code 1000 moved
-  0.014% (6.9935 against 6.9945 MHz at tt).
 
 How settled the judged cycles are was checked on the spacing of 5-cycle
 windows every 0.5 us. At tt (verify runs, the corner and 20 samples) the

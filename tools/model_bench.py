@@ -20,9 +20,7 @@ MIDDLE = (8, 8, 8, 8)
 # the ring runs near 0.92 of its small-signal LC resonance; the first chain
 # run only needs to be near the ring's frequency
 FIRST_RATIO = 0.915
-# 6 us: the stage delays move 0.14 to 0.18% from 6 to 7 us, the model's
-# frequency 0.014% (tt)
-CHAIN_US = 6.0
+CHAIN_US = 7.0
 CHAIN_CYCLES = 10
 HARMONICS = 7
 EN_US = 0.1
