@@ -131,6 +131,6 @@ Icarus Verilog runs the model (`iverilog -g2012`). Test command (pytest, then th
 make test
 ```
 
-A whole CI run (`.ci/run` on a clean clone, 301e5f3) took 1927 s on 8 cores and 13,679 s of CPU (user and system, from `times`), over the 12,000 s that a 2-core machine allows; the run of f1eeea4 took 14,151 s and the run before the pair drive's bench 10,752 s. Of the difference, the timing bench costs about 400 s; the rest came with the same benches taking 14 to 30% longer on this host in these runs (ring_shutdown at tt: 70 s and 87 s for the same netlist in two runs). CPU is not yet brought back within 12,000 s. The figures above come from that run.
+A whole CI run (`.ci/run` on a clean clone, 5bdef99) took 1743 s on 8 cores and 10,989 s of CPU (user and system, from `times`), within the 12,000 s that a 2-core machine allows, while other simulations shared the machine. The run of 301e5f3 took 13,679 s. The detector bench is now one run with the gain step inside it, the trim bench judges its last 10 cycles from en at 0.3 us and ring_two_phase runs 8 us (doc/design_review.rst, "Cost of a CI run"). In that run the trim's held samples (spacing above 1 degree after trim: 4, 19, 2 and 11) gave at most 1.72 degrees, so spacing_mismatch stays met.
 
 Other targets: `make layout` draws the core, `make lumped` draws, extracts and reduces it, `make png` rewrites `doc/hyaquad_core.png` (tools/layout_png.py), `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make model` runs the model bench at tt, `make datasheet` rewrites doc/datasheet_tables.md from the last `signoff run`, and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`), `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` wires the pair drive into a copy of the sources (`study/three_level_kit/drive.patch`, which also carries the layout script that draws the two blocks beside their drains) and runs the ring bench there on the schematic (`doc/three_level_kit.txt`). `study/ratio_window_kit.py` is the ideal-element ratio-window study with the kit's figures (a study). `make losses` runs schematic blocks and was not rerun since the drawn core.
