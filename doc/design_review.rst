@@ -1337,7 +1337,8 @@ and signoff/pending says so.
      - Power-up with en tied to the supply.
      - Kick repeated until the ring rotates.
      - power-up with en high, every corner
-     - Not yet run (pending three-level-startup).
+     - Fails on the present core at slow_cold, so en must rise after the
+       supply (datasheet, Pins). Not yet run with the three-level drive.
 
 Cost of a CI run
 ----------------

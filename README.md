@@ -86,7 +86,7 @@ Floorplan, left to right: the four stages side by side at a pitch of about 117 u
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | input | ring enable, active high |
+| en | input | ring enable, active high; hold it low while vdd rises and raise it once vdd is within 1.08 to 1.32 V |
 | det_en | input | detector enable, active high, low for every efficiency figure |
 | trim0_0 ... trim3_3 | input | bank code of each phase, bit 0 first, mid code 1000 |
 | drv0 ... drv3 | output | drains, to the inductors through pads |

@@ -9,7 +9,7 @@ Every figure below names its run and says whether it comes from the extracted co
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| en | input | ring enable, active high |
+| en | input | ring enable, active high; hold it low while vdd rises and raise it once vdd is within 1.08 to 1.32 V |
 | det_en | input | detector enable, active high; low for every efficiency figure |
 | trim0_0 ... trim3_3 | input | bank code of each phase, bit 0 first, mid code 1000 |
 | drv0 ... drv3 | output | drains, to the inductors through pads |
@@ -92,7 +92,7 @@ Over 20 mismatch samples at tt, each with its own inductors drawn within 3%, eve
 
 ## Start-up
 
-From en rising, the bias reaches its rest current within 1 us (bias_startup: 0.74 / 0.97 / 0.73 us at tt / slow_cold / fast_hot, bias bench, extracted), the preset kicks the ring once the gates are biased, and the phases reach full amplitude in the correct order within 1.33 / 1.87 / 0.84 us (trim bench, held codes, extracted) against 10 us. A ring started in the two-phase pattern also ends in the correct order at every corner (ring_two_phase, extracted). When en falls, the drains stay within 145 / 141 / 24 mV of the rails (ring_shutdown, extracted).
+From en rising, the bias reaches its rest current within 1 us (bias_startup: 0.74 / 0.97 / 0.73 us at tt / slow_cold / fast_hot, bias bench, extracted), the preset kicks the ring once the gates are biased, and the phases reach full amplitude in the correct order within 1.33 / 1.87 / 0.84 us (trim bench, held codes, extracted) against 10 us. A ring started in the two-phase pattern also ends in the correct order at every corner (ring_two_phase, extracted). Powered up with en already high, the ring failed to start at slow_cold (supply ramped over 5 us, extracted core, outside CI). When en falls, the drains stay within 145 / 141 / 24 mV of the rails (ring_shutdown, extracted).
 
 ## DC power
 
