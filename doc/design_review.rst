@@ -528,7 +528,7 @@ the bias, the caps, vdd or the frequency (review rows R11 and R22 by
 construction), and every timing node is emptied once a period, so there is
 no slow mean or depth node to precharge or settle from rest (R20). The
 fractions are set early by the chain's measured delay. Inside the window the
-16 um nmos and 48 um pmos pulse switches put drv[k] at vdd and drv[k+2] at
+16 um nmos and 56 um pmos pulse switches put drv[k] at vdd and drv[k+2] at
 vss (or the other way in the other half), and outside it a 16 um nmos
 freewheel shorts the two drains, its gate lifted by a 0.2 pF bootstrap cap
 whose bottom plate sits on the drains, so that each oxide sees about vdd
@@ -554,48 +554,58 @@ at 1.32 V, 85 C less the lag at 1.08 V, -20 C at the corner's process; one
      - fast_hot
      - row
    * - window of drva / drvb (deg)
-     - 51.1 / 46.2
-     - 52.2 / 55.1
-     - 49.8 / 43.5
-     - pair_window, pair_window_b (36 to 54): drvb missed at slow_cold
+     - 51.3 / 47.5
+     - 50.6 / 47.8
+     - 50.1 / 45.7
+     - pair_window, pair_window_b (36 to 54): met
    * - lag of drva / drvb (ns)
-     - 0.72 / -2.63
-     - 4.58 / 5.38
-     - -2.03 / -6.16
+     - 3.59 / -0.07
+     - 4.11 / 0.81
+     - 3.32 / -0.89
      -
    * - lag drift, supply and temperature ends (ns)
-     - 2.22
-     - 2.90
-     - 1.35
-     - pair_lag_drift (at most 0.4): missed
+     - 0.001
+     - 0.073
+     - 0.125
+     - pair_lag_drift (at most 0.4): met
    * - freewheel, worst of the corner and its ends (ohm)
-     - 87.6
-     - 95.0
-     - 80.0
+     - 86.6
+     - 93.8
+     - 79.1
      - pair_freewheel (at most 100): met
    * - pulse switch to vdd (ohm)
-     - 42.6
-     - 55.4
-     - 32.6
-     - pair_pulse_switch (at most 50): missed at slow_cold
-   * - timing logic of one pair, own supply (uW)
-     - 19.4
-     - 12.3
      - 36.6
+     - 47.3
+     - 28.0
+     - pair_pulse_switch (at most 50): met
+   * - timing logic of one pair, own supply (uW)
+     - 12.2
+     - 9.4
+     - 18.7
      - pair_logic_power (10 at tt), pair_logic_power_fast (15 at fast_hot): missed
    * - pulse switches' supply (uW)
-     - 157.8
-     - 148.8
-     - 178.4
+     - 163.1
+     - 128.6
+     - 188.2
      -
 
-The drift comes from the comparators: each is slew-limited at about 0.35 uA
-and turns 10 to 14 ns after its ramp crosses the hold, and that delay moves
-with supply and temperature by far more than the 0.4 ns that the held codes
-can absorb (doc/failures/timing-comparator-delay.md). The logic power is
-mostly the ramps' and comparators' bias (about 9 uW), the switches' gate
-drive and the bootstrap cap's bottom plate. Both want comparators that
-decide in a few ns on a fraction of today's current, which is the next step.
+These are the block's second revision. The first (19.4 uW at tt, drift 2.22 /
+2.90 / 1.35 ns, drvb's window 55.1 degrees at slow_cold) drifted because its
+feeds had short channels, its mirror fingers were of unequal widths, its hold
+was bled by its dump at the end of the charge and its reset pulse was too
+short (doc/failures/timing-feed-drift.md, timing-hold-switch-order.md,
+timing-hold-reset-short.md). Every hold and ramp source is now a whole number
+of 1 um by 4 um fingers into 2.5 um unit caps, and the comparators' feed of
+10 um makes their current fall about 5% from the cold to the hot end, which
+cancels the drift of the slicer and the gates for drva. drvb's own lag still
+moves about 0.6 ns between the ends, and no row judges it yet. Two ways of
+saving the comparators' bias failed (timing-steering-comparator.md,
+timing-comparator-loops.md). The logic power left is about 1.8 uW of switch
+gates, 0.8 uW of bootstrap and 0.8 uW of the bench's own bias copy. Trims
+that reached 10.7 / 15.5 uW each made one of the bench's nine runs stop
+with "timestep too small", and the slow_cold operating point still converges
+only through ngspice's transient fallback. The ring with this block has not
+been run.
 
 Ring with the drive wired in. study/three_level_kit/drive.patch wires the
 two blocks into a copy of the core (class-AB path pulled off and its bias
@@ -1243,8 +1253,8 @@ and signoff/pending says so.
        of the half period.
      - timing bench at every corner and its supply and temperature ends;
        swing rows
-     - The window is 49.8 to 52.2 degrees (drva) and 43.5 to 55.1 (drvb)
-       over the corners and 50.4 to 51.5 (drva) between the ends at tt
+     - The window is 50.1 to 51.3 degrees (drva) and 45.7 to 47.8 (drvb)
+       over the corners and 50.2 to 51.4 (drva) between the ends at tt
        (timing bench, schematic). The swing rows on the signed-off core are
        still the two-level drain's (pending); on the patched copy at tt the
        phases reach 103.9 to 104.8% and -3.9 to -5.0% of vdd (D3).
@@ -1252,20 +1262,20 @@ and signoff/pending says so.
      - Timing delay sets the frequency.
      - Delay's process spread into the frequency plan, drift under 0.4 ns.
      - timing bench: pair_lag_drift; trim missed at every corner
-     - Drift 2.22 / 2.90 / 1.35 ns (tt / slow_cold / fast_hot), missed:
-       the comparators' 10 to 14 ns slew-limited delay (pending). The
-       frequency plan is not yet made (pending frequency-plan).
+     - Drift 0.001 / 0.073 / 0.125 ns (tt / slow_cold / fast_hot), met
+       for drva; drvb's lag still moves about 0.6 ns and no row judges it.
+       The frequency plan is not yet made (pending frequency-plan).
    * - R13
      - Timing-logic power.
      - 20 / 30 uW for the ring at tt / fast_hot.
      - timing bench logic_uw on its own supply
-     - 19.4 / 12.3 / 36.6 uW a pair, twice that for the ring: missed
+     - 12.2 / 9.4 / 18.7 uW a pair, twice that for the ring: missed
        (pending).
    * - R14
      - Freewheel resistance.
      - Under 100 Ohm at slow_cold over its drain range.
      - timing bench freewheel_worst_ohm
-     - 87.6 / 95.0 / 80.0 Ohm, worst of each corner and its ends: met.
+     - 86.6 / 93.8 / 79.1 Ohm, worst of each corner and its ends: met.
        The bootstrap's bottom plate rides on the drains, so its gate sits
        0.9 to 1.1 V above them (fg 1.6 to 1.7 V with the drains near
        0.6 V, ring at tt, D2).

@@ -42,11 +42,11 @@ Figures from `signoff run signoff/hyaquad.toml` in CI (`.ci/run` on a clean clon
 | model_frequency | at most 1% | 0.16 | 0.32 | 0.15 | | | model | met |
 | model_code_steps (own row) | at most 0.5 LSB | 0.13 | 0.12 | 0.13 | | | model | met |
 | bank_lsb (signoff/hyaquad_core.toml, own row) | 120 to 180 fF | 148.8 | 165.4 | 134.0 | 150.0 at tt | | bank | met |
-| pair_window, pair_window_b (own rows) | 36 to 54 deg | 51.1 / 46.2 | 52.2 / 55.1 | 49.8 / 43.5 | the block is a schematic | | timing | drva met; drvb pending |
-| pair_lag_drift (own row) | at most 0.4 ns | 2.22 | 2.90 | 1.35 | the block is a schematic | | timing | pending |
-| pair_freewheel (own row) | at most 100 ohm | 87.6 | 95.0 | 80.0 | the block is a schematic | | timing | met |
-| pair_pulse_switch (own row) | at most 50 ohm | 42.6 | 55.4 | 32.6 | the block is a schematic | | timing | pending |
-| pair_logic_power, _fast (own rows) | at most 10 uW at tt, 15 at fast_hot | 19.4 | | 36.6 | the block is a schematic | | timing | pending |
+| pair_window, pair_window_b (own rows) | 36 to 54 deg | 51.3 / 47.5 | 50.6 / 47.8 | 50.1 / 45.7 | the block is a schematic | | timing | met |
+| pair_lag_drift (own row) | at most 0.4 ns | 0.001 | 0.073 | 0.125 | the block is a schematic | | timing | met |
+| pair_freewheel (own row) | at most 100 ohm | 86.6 | 93.8 | 79.1 | the block is a schematic | | timing | met |
+| pair_pulse_switch (own row) | at most 50 ohm | 36.6 | 47.3 | 28.0 | the block is a schematic | | timing | met |
+| pair_logic_power, _fast (own rows) | at most 10 uW at tt, 15 at fast_hot | 12.2 | | 18.7 | the block is a schematic | | timing | pending |
 
 \* The trim rows were not rerun on the schematic with the tester's sequence on the model. With the earlier linear solve, the schematic's bank clipped at 1111 at tt and fast_hot, because the fixed tuning cap is sized for the drawn wiring, which the schematic lacks (the schematic rings 3.5 to 4.2% faster at code 1000). The schematic runs of the other rows are `signoff sim signoff/hyaquad.toml ring ring_two_phase ring_shutdown loopgain bias --schematic` and the bank bench at tt, outside CI.
 
@@ -78,7 +78,7 @@ Floorplan, left to right: the four stages side by side at a pitch of about 117 u
 | hyaquad_bank | binary cap_cmim bank of 150 fF units with bottom-plate switches, and the fixed tuning cap |
 | hyaquad_detector | inverter slicers, XOR gates, two-section rppd/cap_cmim low-pass filters, a single-stage buffer on each output and the fout counter output, power-gated by det_en |
 | hyaquad_core | the ring, the bias, the fast settle, the preset and the shut-down timing; the drawn cell (layout/hyaquad_core.py) |
-| hyaquad_timing | the three-level drive of one stage pair: differential slicer of its input phases, dual-slope window (holds and ramps on matched mirrors and cap_cmim, two-stage comparators), 16 um / 48 um pulse switches with their gate drivers, 16 um freewheel nmos with a bootstrap referred to the drains, arming count; not yet wired into the core |
+| hyaquad_timing | the three-level drive of one stage pair: differential slicer of its input phases, dual-slope window (holds and ramps on matched mirrors and cap_cmim, two-stage comparators), 16 um / 56 um pulse switches with their gate drivers, 16 um freewheel nmos with a bootstrap referred to the drains, arming count; not yet wired into the core |
 | hyaquad | core, detector and estimated wire loads (hyaquad_wires.spice) |
 
 ## Ports

@@ -63,4 +63,4 @@ Each detector output has a single-stage buffer (an nmos pair of 40 um by 2 um in
 
 The drain is still two-level. A three-level drain, with short pulses to the rails and a freewheel switch between drv[k] and drv[k+2], was first studied on ideal switches (study/three_level.py, doc/study.txt, a study). The window of the plan, centred on the stage's own phase, leaves the phase between the two stage pairs free (38 and 141 degrees with inductors 3% apart). A window timed by the ring holds them: a slicer of ph[k+1] against ph[k+3] drives a slow RC, whose triangle crosses its own mean at the peak of ph[k+1] whatever the RC, and the window is a band around that crossing (69% at 30 degrees, spacings within 3.2 degrees of 90 before trim, in the study).
 
-That window was first built on kit devices as a trial (RC integrators with offset copies), which reached 56 to 58% at tt on the schematic but whose angle followed the integrator's RC and whose comparators set the frequency. It was replaced by the pair drive of the second revision, cells/hyaquad_timing.spice, in the IP as a block with its own bench: a differential slicer of ph[k+1] against ph[k+3], and in each half period two ramps started from zero at the slicer edge and compared with a hold cap charged over the previous half, so that the window opens and closes at ratios of matched mirror widths and cap areas of the half period; 16 um / 48 um pulse switches; a 16 um freewheel nmos whose bootstrap cap sits on the drains; and a charge-pump count that arms the windows once the slicer has toggled for four to six periods. The timing bench (benches/timing.sp) gives windows of 44 to 55 degrees, a freewheel of 80 to 95 Ohm and pulse switches of 33 to 55 Ohm over the corners, but the window's centre drifts 1.3 to 2.9 ns between the supply and temperature ends, against 0.4 ns, because the comparators are slew-limited, and the block's logic draws 12 to 37 uW. Wired into a copy of the core (study/three_level_kit/drive.patch, `make trial`), one revision ran the ring at tt at 57.3% with the phases at 104 to 105% and -4 to -5% of vdd; the block as it stands stops the ring with "timestep too small", and the armed ring costs about 66 s of CPU per simulated microsecond, so it is not yet in the signed-off core (doc/design_review.rst, "Second revision: the pair drive on kit devices").
+That window was first built on kit devices as a trial (RC integrators with offset copies), which reached 56 to 58% at tt on the schematic but whose angle followed the integrator's RC and whose comparators set the frequency. It was replaced by the pair drive of the second revision, cells/hyaquad_timing.spice, in the IP as a block with its own bench: a differential slicer of ph[k+1] against ph[k+3], and in each half period two ramps started from zero at the slicer edge and compared with a hold cap charged over the previous half, so that the window opens and closes at ratios of whole numbers of matched 1 um by 4 um mirror fingers and 2.5 um unit caps over the half period; 16 um / 56 um pulse switches; a 16 um freewheel nmos whose bootstrap cap sits on the drains; and a charge-pump count that arms the windows once the slicer has toggled for four to six periods. The timing bench (benches/timing.sp) gives windows of 46 to 52 degrees, a freewheel of 79 to 94 Ohm and pulse switches of 28 to 47 Ohm over the corners, and drva's window centre moves at most 0.13 ns between the supply and temperature ends (drvb's about 0.6 ns). The comparators' 10 um feed makes their current fall about 5% from cold to hot, which cancels the drift of the slicer and the gates. The block's logic still draws 12.2 uW at tt and 18.7 uW at fast_hot, against 10 and 15. Wired into a copy of the core (study/three_level_kit/drive.patch, `make trial`), an earlier revision ran the ring at tt at 57.3% with the phases at 104 to 105% and -4 to -5% of vdd; the block as it stands stops the ring with "timestep too small", and the armed ring costs about 66 s of CPU per simulated microsecond, so it is not yet in the signed-off core (doc/design_review.rst, "Second revision: the pair drive on kit devices").
