@@ -129,3 +129,29 @@ def test_model_parameters_from_a_known_ring():
     assert params["DOFF01"] == pytest.approx(0.002, abs=2e-5)
     assert params["DOFF12"] == pytest.approx(-0.002, abs=2e-5)
     assert params["DC2_3"] == 1.2e-12
+
+
+def test_crossed_pairings_complete_the_ends():
+    ends = sorted(trim_bench.EXTREMES + trim_bench.CROSSED)
+    assert ends == [(1.08, -20.0), (1.08, 85.0), (1.32, -20.0), (1.32, 85.0)]
+
+
+def test_inductor_ends_of_the_slow_and_fast_processes():
+    assert trim_bench.INDUCTOR_ENDS["ss"] == ("freq_inductors_high_mhz", pytest.approx(1.03))
+    assert trim_bench.INDUCTOR_ENDS["ff"] == ("freq_inductors_low_mhz", pytest.approx(0.97))
+    assert "tt" not in trim_bench.INDUCTOR_ENDS
+
+
+def test_model_parameters_with_the_die_offsets():
+    from tests.test_stage import ring_data
+
+    data, _ = ring_data(g=520e-6, c=14.3e-12, cycles=24)
+    data["i(vmid)"] = np.zeros_like(data["time"])
+    steps = [[150e-15 * 2 ** bit for bit in range(4)] for _ in range(4)]
+    offsets = [0.003, -0.001, 0.0, -0.002]
+    params, _ = trim_bench.model_parameters(data, 1.2, [33e-6] * 4, steps, offsets=offsets)
+    assert [params[f"DOFF{pair}"] for pair in trim_bench.PAIRS] == offsets
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.model_parameters(data, 1.2, [33e-6] * 4, steps)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.model_parameters(data, 1.2, [33e-6] * 4, steps, np.full(4, 0.6), offsets)

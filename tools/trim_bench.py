@@ -33,6 +33,7 @@ MIDDLE = (8, 8, 8, 8)
 PHASES = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)"]
 DETECTORS = ["v(det01)", "v(det12)", "v(det23)", "v(det30)"]
 RING_COLUMNS = PHASES + ["v(en)", "i(vdd)", "i(vmid)"]
+PAIRS = ("01", "12", "23", "30")
 LIMITS = {"spacing_deg": 2.0, "f_low": 6.86e6, "f_high": 7.14e6}
 DRAINS = ["v(drv0)", "v(drv1)", "v(drv2)", "v(drv3)"]
 CURRENTS = ["i(l.xboard0.lind)", "i(l.xboard1.lind)", "i(l.xboard2.lind)", "i(l.xboard3.lind)"]
@@ -41,6 +42,12 @@ CURRENTS = ["i(l.xboard0.lind)", "i(l.xboard1.lind)", "i(l.xboard2.lind)", "i(l.
 # all runs with --held-extremes
 EXTREMES = ((1.08, -20.0), (1.32, 85.0))
 HOLD_ABOVE_DEG = 1.0
+# the other two pairings of the supply and temperature ends, where the codes
+# of each process are held for the frequency alone
+CROSSED = ((1.08, 85.0), (1.32, -20.0))
+# the slow process trimmed with all four inductors 3% high and the fast one
+# with all four 3% low, the two ends that the bank must reach
+INDUCTOR_ENDS = {"ss": ("freq_inductors_high_mhz", 1 + TOLERANCE), "ff": ("freq_inductors_low_mhz", 1 - TOLERANCE)}
 
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
@@ -92,7 +99,7 @@ def bits(codes):
     return " ".join(names)
 
 
-def deck(header_path, netlist_path, codes, detector_on, values, data_path, stop_us=STOP_US):
+def deck(header_path, netlist_path, codes, detector_on, values, data_path, stop_us=STOP_US, probes=False):
     lines = [
         "hyaquad trim run",
         f".include {header_path}",
@@ -117,8 +124,7 @@ def deck(header_path, netlist_path, codes, detector_on, values, data_path, stop_
     ]
     for k, value in enumerate(values):
         lines.append(f"xboard{k} drv{k} ph{k} mid hyaquad_board lind={value:.6e}")
-    saved = PHASES + ["v(en)", "i(vdd)", "i(vmid)"] + (DETECTORS + ["v(fout)"] + DRAINS + CURRENTS
-                                                        if detector_on else [])
+    saved = RING_COLUMNS + (DETECTORS + ["v(fout)"] if detector_on else []) + (DRAINS + CURRENTS if probes else [])
     return "\n".join(lines + control(data_path, saved, f".tran 2n {stop_us}u")) + "\n"
 
 
@@ -188,14 +194,16 @@ def series_resistance(inductance):
     return 2 * np.pi * 7e6 * inductance / 30
 
 
-def model_parameters(data, vdd, values, steps, detected_v):
+def model_parameters(data, vdd, values, steps, detected_v=None, offsets=None):
     """The sample's model from its characterisation run at code 1000.
 
     Each stage's delay and node admittance come from the fundamentals of its
     input, drain and phase with the board's own inductors; the bank steps
     from the AC run; the detector offsets from the readings against the
-    phases' own spacings.
+    phases' own spacings, or as given for a run with the detector off.
     """
+    if (detected_v is None) == (offsets is None):
+        raise BenchError("give either the detector readings or the detector offsets")
     t = data["time"]
     edges = phases.last_edges(t, data[PHASES[0]], vdd, CYCLES)
     freq = CYCLES / (edges[-1] - edges[0])
@@ -209,7 +217,7 @@ def model_parameters(data, vdd, values, steps, detected_v):
             f"L{k}": values[k], f"RL{k}": resistances[k], f"G{k}": result["g"][k], f"TAU{k}": result["tau"][k],
             # code 1000 holds bit 3 alone
             f"C0_{k}": result["c"][k] - steps[k][3],
-            f"DOFF{('01', '12', '23', '30')[k]}": detected_v[k] - vdd * lag / 180,
+            f"DOFF{PAIRS[k]}": offsets[k] if detected_v is None else detected_v[k] - vdd * lag / 180,
         })
         for bit in range(4):
             params[f"DC{k}_{bit}"] = steps[k][bit]
@@ -220,17 +228,42 @@ def hold_at_extremes(spacing_err_deg, every=False):
     return every or spacing_err_deg > HOLD_ABOVE_DEG
 
 
-def held_extremes(folder, header_text, netlist, codes, values):
-    """Worst spacing error with the landed codes held at each supply and temperature end."""
-    errors = {}
-    columns = PHASES + ["v(en)", "i(vdd)", "i(vmid)"]
-    for vdd, temp in EXTREMES:
-        name = f"held_{vdd:g}v_{temp:g}c".replace("-", "m").replace(".", "p")
+def held_at(folder, header_text, netlist, codes, values, pairings, prefix="held"):
+    """Ring figures with the landed codes held at each (vdd, temp) pairing."""
+    figures = {}
+    for vdd, temp in pairings:
+        name = f"{prefix}_{vdd:g}v_{temp:g}c".replace("-", "m").replace(".", "p")
         header = folder / f"header_{name}.spice"
         header.write_text(conditions(header_text, temp, vdd))
         text = deck(header, netlist, codes, False, values, f"{name}.dat")
-        errors[(vdd, temp)] = ring_figures(simulate(folder, name, text, columns), vdd)["spacing_err_deg"]
-    return errors
+        figures[(vdd, temp)] = ring_figures(simulate(folder, name, text, RING_COLUMNS), vdd)
+    return figures
+
+
+def characterise(folder, name, header, netlist, values, steps, offsets=None):
+    """Run at code 1000 and the sample's model from it.
+
+    With the detector on, its readings give the detector offsets; otherwise
+    the offsets are given (the die's own, from a run with it on).
+    """
+    detector_on = offsets is None
+    columns = RING_COLUMNS + DRAINS + CURRENTS + (DETECTORS + ["v(fout)"] if detector_on else [])
+    text = deck(header, netlist, MIDDLE, detector_on, values, f"{name}.dat", CHARACTERISE_US, probes=True)
+    data = simulate(folder, name, text, columns)
+    t = data["time"]
+    ph = [data[column] for column in PHASES]
+    if not phases.correct_order(t, ph, TRIM_VDD, CYCLES):
+        raise BenchError(f"{name} run is not in the order ph0, ph1, ph2, ph3")
+    detected_v = readings(data, TRIM_VDD) if detector_on else None
+    params, freq = model_parameters(data, TRIM_VDD, values, steps, detected_v, offsets)
+    return data, detected_v, params, freq
+
+
+def tester(folder, params):
+    try:
+        return trim_sequence.run_sequence(folder, params)
+    except ValueError as error:
+        raise BenchError(f"trim sequence: {error}") from None
 
 
 def run(environment, extremes=False):
@@ -254,29 +287,19 @@ def run(environment, extremes=False):
     _, steps = model_bench.bank_steps(data)
 
     # characterisation at code 1000, detector on
-    columns = RING_COLUMNS
-    text = deck(trimmed_header, netlist, MIDDLE, True, values, "characterise.dat", CHARACTERISE_US)
-    data = simulate(folder, "characterise", text, columns + DETECTORS + ["v(fout)"] + DRAINS + CURRENTS)
+    data, detected_v, params, freq = characterise(folder, "characterise", trimmed_header, netlist, values, steps)
     t = data["time"]
-    ph = [data[name] for name in PHASES]
-    if not phases.correct_order(t, ph, TRIM_VDD, CYCLES):
-        raise BenchError("characterisation run is not in the order ph0, ph1, ph2, ph3")
-    before = phases.spacings(t, ph, TRIM_VDD, CYCLES)
-    detected_v = readings(data, TRIM_VDD)
+    before = phases.spacings(t, [data[name] for name in PHASES], TRIM_VDD, CYCLES)
     detected = spacings_from_detector(detected_v)
     # the tester's counter on fout, loaded as on the tester
     counted = phases.frequency(t, data["v(fout)"], TRIM_VDD, CYCLES)
 
     # the tester's sequence on this sample's model
-    params, freq = model_parameters(data, TRIM_VDD, values, steps, detected_v)
-    try:
-        sequence = trim_sequence.run_sequence(folder / "sequence", params)
-    except ValueError as error:
-        raise BenchError(f"trim sequence: {error}") from None
+    sequence = tester(folder / "sequence", params)
 
     # verify at 27 C and 1.2 V
     text = deck(trimmed_header, netlist, sequence.codes, False, values, "verify.dat")
-    verify = ring_figures(simulate(folder, "verify", text, columns), TRIM_VDD)
+    verify = ring_figures(simulate(folder, "verify", text, RING_COLUMNS), TRIM_VDD)
     missed = sequence.missed
     if verify["spacing_err_deg"] > LIMITS["spacing_deg"]:
         missed = 1
@@ -288,7 +311,7 @@ def run(environment, extremes=False):
         held = verify
     else:
         text = deck(corner_header, netlist, sequence.codes, False, values, "held.dat")
-        held = ring_figures(simulate(folder, "held", text, columns), corner_vdd)
+        held = ring_figures(simulate(folder, "held", text, RING_COLUMNS), corner_vdd)
 
     notes = [
         "inductors_uh: " + " ".join(f"{value * 1e6:.3f}" for value in values),
@@ -305,10 +328,35 @@ def run(environment, extremes=False):
                  f"{sequence.test_time_us:g} us")
     figures = dict(held)
     if hold_at_extremes(verify["spacing_err_deg"], extremes):
-        errors = held_extremes(folder, header_text, netlist, sequence.codes, values)
+        errors = {key: value["spacing_err_deg"]
+                  for key, value in held_at(folder, header_text, netlist, sequence.codes, values, EXTREMES).items()}
         for (vdd, temp), error in errors.items():
             notes.append(f"held at {vdd:g} V and {temp:g} C: spacing_err_deg {error:.4g}")
         figures["spacing_err_deg"] = max([held["spacing_err_deg"], *errors.values()])
+
+    # nominal parts only: the crossed pairings, and the inductor end that
+    # the corner's process must still reach
+    if environment.get("SIGNOFF_SEED") in (None, ""):
+        crossed = held_at(folder, header_text, netlist, sequence.codes, values, CROSSED, "crossed")
+        for (vdd, temp), value in crossed.items():
+            notes.append(f"held at {vdd:g} V and {temp:g} C: freq_mhz {value['freq_mhz']:.5g}")
+        figures["freq_cross_mhz"] = [value["freq_mhz"] for value in crossed.values()]
+        end = INDUCTOR_ENDS.get(environment.get("SIGNOFF_PROCESS"))
+        if end:
+            name, scale = end
+            scaled = [value * scale for value in values]
+            offsets = [params[f"DOFF{pair}"] for pair in PAIRS]
+            _, _, scaled_params, _ = characterise(folder, "ends_characterise", trimmed_header, netlist, scaled, steps,
+                                                  offsets)
+            scaled_sequence = tester(folder / "ends_sequence", scaled_params)
+            text = deck(corner_header, netlist, scaled_sequence.codes, False, scaled, "ends_held.dat")
+            ends_held = ring_figures(simulate(folder, "ends_held", text, RING_COLUMNS), corner_vdd)
+            notes.append("inductors x%g: codes %s, %d reads, misses %d, held freq_mhz %.5g" % (
+                scale, " ".join(f"{code:04b}" for code in scaled_sequence.codes), len(scaled_sequence.reads),
+                scaled_sequence.missed, ends_held["freq_mhz"]))
+            misses = [line for line in scaled_sequence.lines if line.startswith("miss:")]
+            notes += [f"inductors x{scale:g}: {line}" for line in dict.fromkeys(misses)]
+            figures[name] = ends_held["freq_mhz"]
     figures["spread_deg"] = phases.spacing_error(before)
     figures["verify_freq_mhz"] = verify["freq_mhz"]
     figures["verify_spacing_err_deg"] = verify["spacing_err_deg"]
