@@ -12,8 +12,10 @@ xmp drv gp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u p
 * 1.9 pF against 0.2 pF at the gate passes 90% of the phase swing
 xccn in xn cap_cmim w=36u l=36u
 * 40 kOhm with 0.2 pF at the gate: pole near 20 MHz, which keeps the
-* large-signal ring within 5% of the LC resonance
-xrpn xn gn vss rhigh w=0.5u l=13.5u
+* large-signal ring within 5% of the LC resonance. rppd, whose value holds
+* over temperature: in rhigh the pole's lag moved the ring 3.6% from -20 to
+* 85 C
+xrpn xn gn vss rppd w=0.5u l=78u
 * adds to about 40 fF of nmos gate
 xcgn gn vss cap_cmim w=10.3u l=10.3u
 * 250 kOhm to the bias line: high-pass corner near 300 kHz
@@ -21,7 +23,7 @@ xrbn vbn gn vss rhigh w=0.5u l=84.6u
 
 * pmos gate coupling
 xccp in xp cap_cmim w=36u l=36u
-xrpp xp gp vss rhigh w=0.5u l=13.5u
+xrpp xp gp vss rppd w=0.5u l=78u
 * adds to about 120 fF of pmos gate
 xcgp gp vdd cap_cmim w=7.3u l=7.3u
 xrbp vbp gp vss rhigh w=0.5u l=84.6u

@@ -388,7 +388,7 @@ def stage_rows(k):
         + [drv + "xmp", drv + "xholdb_p", drv + "xoff_p1", drv + "xoff_p2", drv + "xholdn", drv + "xpullp",
            drv + "xfastp", clamp + "xmp"]
         + [name for name in KICK.get(k, []) if "pmos" in DEVICES[name][0]],
-        [drv + "xrpn", (drv + "xrbn", 3), drv + "xrpp", (drv + "xrbp", 3),
+        [(drv + "xrpn", 3), (drv + "xrbn", 3), (drv + "xrpp", 3), (drv + "xrbp", 3),
          (clamp + "xrbn", 5), (clamp + "xrbp", 5), drv + "xcgn", drv + "xcgp", bank + "xfix"],
         [drv + "xccn", drv + "xccp"],
         [clamp + "xccn", clamp + "xccp"],
@@ -408,8 +408,8 @@ def control_rows():
     # transistors in rows of about 70 um, so that the block is about as tall
     # as a stage and no wider than it must be
     return pack(nmos + core_n) + pack(pmos + core_p) + [
-        [(bias + "xref", 6), "xrpre", ("xrhold", 6), bias + "xdecn", bias + "xdecp", "xcpre"],
-        ["xchold", "xcf", "xcfb"],
+        [(bias + "xref.xref", 6), "xrpre", ("xrhold", 6), bias + "xlinen.xdec", bias + "xlinep.xdec", "xcpre"],
+        ["xchold", "xcf", "xcfb", (bias + "xlinen.xtilt", 16), (bias + "xlinep.xtilt", 16)],
     ]
 
 
@@ -474,10 +474,19 @@ for net in order:
     level += track_width(net) + 0.3
 base = level + 1.2
 
+
+def spined(rows, outside):
+    """Nets that may climb a spine at the block's left edge: those in more than
+    one row, and those that leave the block."""
+    per_row = [nets_of([items]) for items in rows]
+    return {net for net in set().union(*per_row) if sum(net in nets for nets in per_row) > 1} | outside
+
+
 x, spines, stage_span = 0.0, [], []
 for rows, nets in zip(BLOCKS, block_nets):
     outside = nets & shared
-    x += 0.6 * (len(outside) + 8)
+    # room for the block's spines, so that none reaches into its left neighbour
+    x += 0.6 * max(len(outside) + 8, len(spined(rows, outside)) + 2)
     block_spines, right, _ = draw_block(x, base, rows, outside)
     spines.append(block_spines)
     stage_span.append((min(spine for spine, _, _ in block_spines.values()), right))

@@ -142,16 +142,14 @@ def test_inductor_ends_of_the_slow_and_fast_processes():
     assert "tt" not in trim_bench.INDUCTOR_ENDS
 
 
-def test_model_parameters_with_the_die_offsets():
-    from tests.test_stage import ring_data
-
-    data, _ = ring_data(g=520e-6, c=14.3e-12, cycles=24)
-    data["i(vmid)"] = np.zeros_like(data["time"])
-    steps = [[150e-15 * 2 ** bit for bit in range(4)] for _ in range(4)]
-    offsets = [0.003, -0.001, 0.0, -0.002]
-    params, _ = trim_bench.model_parameters(data, 1.2, [33e-6] * 4, steps, offsets=offsets)
-    assert [params[f"DOFF{pair}"] for pair in trim_bench.PAIRS] == offsets
-    with pytest.raises(trim_bench.BenchError):
-        trim_bench.model_parameters(data, 1.2, [33e-6] * 4, steps)
-    with pytest.raises(trim_bench.BenchError):
-        trim_bench.model_parameters(data, 1.2, [33e-6] * 4, steps, np.full(4, 0.6), offsets)
+def test_the_die_on_another_board():
+    params = {"L0": 33e-6, "RL0": 48.4, "L1": 33e-6, "RL1": 48.4, "G0": 5.2e-4, "TAU1": 3e-9, "DOFF01": 0.002}
+    moved = trim_bench.on_board(params, [33.99e-6, 32.01e-6])
+    assert moved["L0"] == 33.99e-6 and moved["L1"] == 32.01e-6
+    # Q = 30 at 7 MHz follows each inductor
+    assert moved["RL0"] == pytest.approx(2 * np.pi * 7e6 * 33.99e-6 / 30)
+    assert moved["RL1"] == pytest.approx(2 * np.pi * 7e6 * 32.01e-6 / 30)
+    assert moved["RL0"] > params["RL0"] > moved["RL1"]
+    # the die's own figures stay, and the part it came from is untouched
+    assert (moved["G0"], moved["TAU1"], moved["DOFF01"]) == (5.2e-4, 3e-9, 0.002)
+    assert params["L0"] == 33e-6

@@ -194,16 +194,14 @@ def series_resistance(inductance):
     return 2 * np.pi * 7e6 * inductance / 30
 
 
-def model_parameters(data, vdd, values, steps, detected_v=None, offsets=None):
+def model_parameters(data, vdd, values, steps, detected_v):
     """The sample's model from its characterisation run at code 1000.
 
     Each stage's delay and node admittance come from the fundamentals of its
     input, drain and phase with the board's own inductors; the bank steps
     from the AC run; the detector offsets from the readings against the
-    phases' own spacings, or as given for a run with the detector off.
+    phases' own spacings.
     """
-    if (detected_v is None) == (offsets is None):
-        raise BenchError("give either the detector readings or the detector offsets")
     t = data["time"]
     edges = phases.last_edges(t, data[PHASES[0]], vdd, CYCLES)
     freq = CYCLES / (edges[-1] - edges[0])
@@ -217,11 +215,21 @@ def model_parameters(data, vdd, values, steps, detected_v=None, offsets=None):
             f"L{k}": values[k], f"RL{k}": resistances[k], f"G{k}": result["g"][k], f"TAU{k}": result["tau"][k],
             # code 1000 holds bit 3 alone
             f"C0_{k}": result["c"][k] - steps[k][3],
-            f"DOFF{PAIRS[k]}": offsets[k] if detected_v is None else detected_v[k] - vdd * lag / 180,
+            f"DOFF{PAIRS[k]}": detected_v[k] - vdd * lag / 180,
         })
         for bit in range(4):
             params[f"DC{k}_{bit}"] = steps[k][bit]
     return params, freq
+
+
+def on_board(params, values):
+    """The same die's model on a board with other inductors: its stage delays,
+    nodes and detector offsets stay, the inductors and their series
+    resistance follow the board."""
+    moved = dict(params)
+    for k, value in enumerate(values):
+        moved.update({f"L{k}": value, f"RL{k}": series_resistance(value)})
+    return moved
 
 
 def hold_at_extremes(spacing_err_deg, every=False):
@@ -240,22 +248,17 @@ def held_at(folder, header_text, netlist, codes, values, pairings, prefix="held"
     return figures
 
 
-def characterise(folder, name, header, netlist, values, steps, offsets=None):
-    """Run at code 1000 and the sample's model from it.
-
-    With the detector on, its readings give the detector offsets; otherwise
-    the offsets are given (the die's own, from a run with it on).
-    """
-    detector_on = offsets is None
-    columns = RING_COLUMNS + DRAINS + CURRENTS + (DETECTORS + ["v(fout)"] if detector_on else [])
-    text = deck(header, netlist, MIDDLE, detector_on, values, f"{name}.dat", CHARACTERISE_US, probes=True)
-    data = simulate(folder, name, text, columns)
+def characterise(folder, header, netlist, values, steps):
+    """Run at code 1000 with the detector on, and the sample's model from it."""
+    columns = RING_COLUMNS + DRAINS + CURRENTS + DETECTORS + ["v(fout)"]
+    text = deck(header, netlist, MIDDLE, True, values, "characterise.dat", CHARACTERISE_US, probes=True)
+    data = simulate(folder, "characterise", text, columns)
     t = data["time"]
     ph = [data[column] for column in PHASES]
     if not phases.correct_order(t, ph, TRIM_VDD, CYCLES):
-        raise BenchError(f"{name} run is not in the order ph0, ph1, ph2, ph3")
-    detected_v = readings(data, TRIM_VDD) if detector_on else None
-    params, freq = model_parameters(data, TRIM_VDD, values, steps, detected_v, offsets)
+        raise BenchError("characterisation run is not in the order ph0, ph1, ph2, ph3")
+    detected_v = readings(data, TRIM_VDD)
+    params, freq = model_parameters(data, TRIM_VDD, values, steps, detected_v)
     return data, detected_v, params, freq
 
 
@@ -287,7 +290,7 @@ def run(environment, extremes=False):
     _, steps = model_bench.bank_steps(data)
 
     # characterisation at code 1000, detector on
-    data, detected_v, params, freq = characterise(folder, "characterise", trimmed_header, netlist, values, steps)
+    data, detected_v, params, freq = characterise(folder, trimmed_header, netlist, values, steps)
     t = data["time"]
     before = phases.spacings(t, [data[name] for name in PHASES], TRIM_VDD, CYCLES)
     detected = spacings_from_detector(detected_v)
@@ -345,10 +348,7 @@ def run(environment, extremes=False):
         if end:
             name, scale = end
             scaled = [value * scale for value in values]
-            offsets = [params[f"DOFF{pair}"] for pair in PAIRS]
-            _, _, scaled_params, _ = characterise(folder, "ends_characterise", trimmed_header, netlist, scaled, steps,
-                                                  offsets)
-            scaled_sequence = tester(folder / "ends_sequence", scaled_params)
+            scaled_sequence = tester(folder / "ends_sequence", on_board(params, scaled))
             text = deck(corner_header, netlist, scaled_sequence.codes, False, scaled, "ends_held.dat")
             ends_held = ring_figures(simulate(folder, "ends_held", text, RING_COLUMNS), corner_vdd)
             notes.append("inductors x%g: codes %s, %d reads, misses %d, held freq_mhz %.5g" % (
