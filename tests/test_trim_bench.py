@@ -153,3 +153,55 @@ def test_the_die_on_another_board():
     # the die's own figures stay, and the part it came from is untouched
     assert (moved["G0"], moved["TAU1"], moved["DOFF01"]) == (5.2e-4, 3e-9, 0.002)
     assert params["L0"] == 33e-6
+
+
+DECK = "title\nv1 a 0 1\n.tran 2n 6.3u\n.end\n"
+
+
+def test_limited_holds_the_step():
+    assert ".tran 2n 6.3u 0 1n\n" in trim_bench.limited(DECK)
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.limited(DECK.replace(".tran 2n 6.3u\n", ""))
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.limited(DECK + ".tran 1n 2u\n")
+
+
+def fake_ngspice(outcomes, decks):
+    """ngspice stand-in: each call writes the next log text, and data once a run goes through."""
+    def run(command, cwd, stdout, stderr):
+        text = outcomes.pop(0)
+        decks.append(open(command[-1]).read())
+        stdout.write(text)
+        if "too small" not in text:
+            (cwd / "ring.dat").write_text("time v(ph0)\n0 0\n1e-9 0.1\n")
+        return type("Status", (), {"returncode": 0})()
+    return run
+
+
+def test_simulate_runs_a_collapsed_step_again(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(trim_bench, "RETRIED", [])
+    monkeypatch.setattr(trim_bench.subprocess, "run", fake_ngspice(
+        ["doAnalyses: TRAN:  Timestep too small; time = 3.5e-06\n", "done\n"], decks))
+    data = trim_bench.simulate(tmp_path, "ring", DECK, ["v(ph0)"])
+    assert list(data["v(ph0)"]) == [0, 0.1]
+    assert trim_bench.RETRIED == ["ring"]
+    assert ".tran 2n 6.3u\n" in decks[0] and ".tran 2n 6.3u 0 1n\n" in decks[1]
+    assert (tmp_path / "ring_limited.log").exists()
+
+
+def test_simulate_fails_when_the_step_collapses_twice(tmp_path, monkeypatch):
+    monkeypatch.setattr(trim_bench, "RETRIED", [])
+    stop = "doAnalyses: TRAN:  Timestep too small; time = 3.5e-06\nError: run simulation(s) aborted\n"
+    monkeypatch.setattr(trim_bench.subprocess, "run", fake_ngspice([stop, stop], []))
+    with pytest.raises(trim_bench.BenchError, match="ring"):
+        trim_bench.simulate(tmp_path, "ring", DECK, ["v(ph0)"])
+
+
+def test_simulate_does_not_retry_other_errors(tmp_path, monkeypatch):
+    decks = []
+    monkeypatch.setattr(trim_bench, "RETRIED", [])
+    monkeypatch.setattr(trim_bench.subprocess, "run", fake_ngspice(["Error: unknown subckt\n"], decks))
+    with pytest.raises(trim_bench.BenchError):
+        trim_bench.simulate(tmp_path, "ring", DECK, ["v(ph0)"])
+    assert len(decks) == 1 and trim_bench.RETRIED == []

@@ -141,10 +141,17 @@ def parameters(result, c_small, steps, vdd, inductance, start_s):
     return params
 
 
+def window_start(end, freq):
+    """Start of the chain's last CHAIN_CYCLES periods, a hair inside the record,
+    so that the harmonics' windows, taken at h times the frequency over h times
+    the cycles, end inside it after rounding too."""
+    return end - CHAIN_CYCLES / freq * (1 + 1e-9)
+
+
 def chain(folder, name, header, netlist, vdd, freq, shape, inductance):
     text = chain_deck(header, netlist, vdd, freq, shape).replace("chain.dat", f"{name}.dat")
     data = trim_bench.simulate(folder, name, text, CHAIN_COLUMNS)
-    start = data["time"][-1] - CHAIN_CYCLES / freq
+    start = window_start(data["time"][-1], freq)
     values = [inductance] * 4
     result = stage.characterise(data["time"], data, vdd, freq, start, CHAIN_CYCLES, values,
                                 [series_resistance(value) for value in values], free=(0, 2, 3),
@@ -211,7 +218,8 @@ def run(environment):
         "pint_uw: %.1f, vhi %.3f V, vlo %.3f V, kdrv %.4f, tstart %.3f us" % (
             result["pint"] * 1e6, result["vhi"], result["vlo"], result["kdrv"], t_start * 1e6),
         "model frequency over the common code, MHz: " + " ".join(f"{sweep[f'freq_mhz_{c}']:.4f}" for c in range(16)),
-    ]
+    ] + [f"{name}: stopped with timestep too small, run again with the step under {trim_bench.STEP_LIMIT}s"
+         for name in trim_bench.RETRIED]
     out = {
         "freq_err_pct": 100 * abs(figures["freq_mhz"] * 1e6 / (ring["freq_mhz"] * 1e6) - 1),
         "model_freq_mhz": figures["freq_mhz"],

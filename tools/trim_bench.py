@@ -42,6 +42,9 @@ CURRENTS = ["i(l.xboard0.lind)", "i(l.xboard1.lind)", "i(l.xboard2.lind)", "i(l.
 # all runs with --held-extremes
 EXTREMES = ((1.08, -20.0), (1.32, 85.0))
 HOLD_ABOVE_DEG = 1.0
+STEP_LIMIT = "1n"
+# runs made again with the step held under STEP_LIMIT
+RETRIED = []
 # the other two pairings of the supply and temperature ends, where the codes
 # of each process are held for the frequency alone
 CROSSED = ((1.08, 85.0), (1.32, -20.0))
@@ -145,14 +148,32 @@ def control(data_path, saved, analysis, lets=(), written=None):
     ]
 
 
-def simulate(folder, name, text, columns, scale="time"):
+def limited(text):
+    """The deck with its transient's internal step held under STEP_LIMIT."""
+    pattern = r"^\.tran[ \t]+(\S+)[ \t]+(\S+)[ \t]*$"
+    if len(re.findall(pattern, text, flags=re.M)) != 1:
+        raise BenchError("deck has no single .tran line with a step and a stop")
+    return re.sub(pattern, rf".tran \1 \2 0 {STEP_LIMIT}", text, flags=re.M)
+
+
+def ngspice(folder, name, text):
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as handle:
         status = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    report = log.read_text()
-    if status.returncode != 0 or re.search(r"^\s*Error", report, flags=re.M | re.I):
+    return status.returncode, log, log.read_text()
+
+
+def simulate(folder, name, text, columns, scale="time"):
+    status, log, report = ngspice(folder, name, text)
+    # ngspice's step can collapse to nothing on a numerical trap in a device
+    # model (in the detector's slicers, at one mismatch sample); such a
+    # transient is run once more with its step held under STEP_LIMIT
+    if "Timestep too small" in report and ".tran" in text:
+        RETRIED.append(name)
+        status, log, report = ngspice(folder, f"{name}_limited", limited(text))
+    if status != 0 or re.search(r"^\s*Error", report, flags=re.M | re.I):
         raise BenchError(f"ngspice failed in {name}; see {log}")
     return waves.load(folder / f"{name}.dat", columns, scale=scale)
 
@@ -357,6 +378,8 @@ def run(environment, extremes=False):
             misses = [line for line in scaled_sequence.lines if line.startswith("miss:")]
             notes += [f"inductors x{scale:g}: {line}" for line in dict.fromkeys(misses)]
             figures[name] = ends_held["freq_mhz"]
+    notes += [f"{name}: stopped with timestep too small, run again with the step under {STEP_LIMIT}s"
+              for name in RETRIED]
     figures["spread_deg"] = phases.spacing_error(before)
     figures["verify_freq_mhz"] = verify["freq_mhz"]
     figures["verify_spacing_err_deg"] = verify["spacing_err_deg"]
