@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 vmid mid 0 {vdd/2}
 
 * pins through a source resistance, with their pads
-ven en_s 0 pwl(0 0 1u 0 1.005u {vdd} 6.5u {vdd} 6.505u 0)
+ven en_s 0 pwl(0 0 1u 0 1.005u {vdd} 4.5u {vdd} 4.505u 0)
 ren en_s en 1k
 cen en 0 2p
 vdet det_s 0 0
@@ -31,19 +31,19 @@ xboard2 drv2 ph2 mid hyaquad_board
 xboard3 drv3 ph3 mid hyaquad_board
 
 .save v(drv0) v(drv1) v(drv2) v(drv3) v(en) v(vdd)
-.tran 1n 9u
+.tran 1n 7u
 
 .control
 set num_threads=1
 run
-meas tran top0 max v(drv0) from=6.5u to=9u
-meas tran top1 max v(drv1) from=6.5u to=9u
-meas tran top2 max v(drv2) from=6.5u to=9u
-meas tran top3 max v(drv3) from=6.5u to=9u
-meas tran bottom0 min v(drv0) from=6.5u to=9u
-meas tran bottom1 min v(drv1) from=6.5u to=9u
-meas tran bottom2 min v(drv2) from=6.5u to=9u
-meas tran bottom3 min v(drv3) from=6.5u to=9u
+meas tran top0 max v(drv0) from=4.5u to=7u
+meas tran top1 max v(drv1) from=4.5u to=7u
+meas tran top2 max v(drv2) from=4.5u to=7u
+meas tran top3 max v(drv3) from=4.5u to=7u
+meas tran bottom0 min v(drv0) from=4.5u to=7u
+meas tran bottom1 min v(drv1) from=4.5u to=7u
+meas tran bottom2 min v(drv2) from=4.5u to=7u
+meas tran bottom3 min v(drv3) from=4.5u to=7u
 * larger of two scalars: (a + b + |a - b|)/2
 let supply = mean(v(vdd))
 let top01 = (top0 + top1 + abs(top0 - top1))/2

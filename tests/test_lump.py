@@ -117,3 +117,31 @@ def test_command_writes_netlist(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "5 devices -> 3" in result.stdout
     assert target.read_text().splitlines()[-1] == ".ends"
+
+
+def test_series_segments_become_one_resistor():
+    out, stats = run("lump_series.spice")
+    found = devices(out)
+    # three segments of 26 um in either order of their ends
+    nets, values = found["X0"]
+    assert sorted(nets[:2]) == ["a", "b"] and nets[2] == "vss"
+    assert number(values["l"]) == pytest.approx(78e-6)
+    assert "X1" not in found and "X2" not in found
+    # the joint's 2 fF goes half to each end
+    caps = capacitors(out)
+    assert caps[("a", "vss")] == pytest.approx(1e-15)
+    assert caps[("b", "vss")] == pytest.approx(1e-15)
+    assert not any("j1" in pair or "j2" in pair for pair in caps)
+    assert stats["devices_after"] == stats["devices"] - 2
+
+
+def test_series_joint_that_reaches_a_device_stays():
+    found = devices(run("lump_series.spice")[0])
+    assert number(found["X3"][1]["l"]) == pytest.approx(28.2e-6)
+    assert number(found["X4"][1]["l"]) == pytest.approx(28.2e-6)
+
+
+def test_series_segments_of_two_widths_or_at_a_port_stay():
+    found = devices(run("lump_series.spice")[0])
+    assert found["X6"][0][:2] == ["e", "n"] and found["X7"][0][:2] == ["n", "f"]
+    assert found["X8"][0][:2] == ["e", "p"] and found["X9"][0][:2] == ["p", "f"]
