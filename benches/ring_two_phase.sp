@@ -35,7 +35,7 @@ xboard3 drv3 ph3 mid hyaquad_board
 .ic v(ph0)={vdd} v(ph2)={vdd} v(ph1)=0 v(ph3)=0
 * the last 20 cycles are judged; at slow_cold every 20-cycle window that
 * ends after 3.5 us is already in order
-.tran 2n 6u
+.tran 2n 5u
 
 .control
 set num_threads=1

@@ -20,14 +20,14 @@ TOLERANCE = 0.03
 F_TARGET = 7e6
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.2
-# en at 0.3 us; every figure is read from the last 10 whole cycles. Those of
+# en at 0.1 us; every figure is read from the last 10 whole cycles. Those of
 # the verify and held runs start 5.6 us after en, where the spacing of
 # 5-cycle windows moves under 0.05 degree in 0.5 us. The characterisation
-# ends 1 us sooner: its readings and stage fit match those of 8 us runs
-# within 0.01 degree and 0.15% (20 samples at tt).
-STOP_US = 7.3
-CHARACTERISE_US = 6.3
-EN_US = 0.3
+# ends 1 us sooner: its readings and stage fit match those of runs 1.7 us
+# longer within 0.01 degree and 0.15% (20 samples at tt).
+STOP_US = 7.1
+CHARACTERISE_US = 6.1
+EN_US = 0.1
 CYCLES = 10
 MIDDLE = (8, 8, 8, 8)
 PHASES = ["v(ph0)", "v(ph1)", "v(ph2)", "v(ph3)"]
