@@ -205,3 +205,28 @@ def test_simulate_does_not_retry_other_errors(tmp_path, monkeypatch):
     with pytest.raises(trim_bench.BenchError):
         trim_bench.simulate(tmp_path, "ring", DECK, ["v(ph0)"])
     assert len(decks) == 1 and trim_bench.RETRIED == []
+
+
+def test_loop_deck_takes_the_codes_and_inductors():
+    values = [33e-6, 34e-6, 32e-6, 33.99e-6]
+    text = trim_bench.loop_deck("header.spice", "cells.spice", (2, 0, 8, 15), values)
+    assert ".include header.spice\n.include cells.spice\n" in text
+    assert "$ROOT" not in text and "hyaquad_core.spice" not in text
+    # code 2 is bit 1 high, least significant bit first
+    assert "xdut en det_en lo hi lo lo lo lo lo lo lo lo lo hi hi hi hi hi\n" in text
+    for k, value in enumerate(values):
+        assert f"xboard{k} drv{k} ph{k} mid hyaquad_board lind={value:.6e}\n" in text
+    # the header comes before the netlist, and both before the bench
+    assert text.index("header.spice") < text.index("cells.spice") < text.index("xdut")
+
+
+def test_loop_deck_fails_on_a_changed_bench(tmp_path, monkeypatch):
+    original = trim_bench.LOOPGAIN_DECK.read_text()
+    deck = tmp_path / "loopgain.sp"
+    deck.write_text(original.replace("xboard3", "xboard_3"))
+    monkeypatch.setattr(trim_bench, "LOOPGAIN_DECK", deck)
+    with pytest.raises(trim_bench.BenchError, match="expected 4"):
+        trim_bench.loop_deck("h", "n", (8, 8, 8, 8), [33e-6] * 4)
+    deck.write_text(original.replace("xdut en det_en lo", "xdut en det_en lo lo"))
+    with pytest.raises(trim_bench.BenchError, match="expected 1"):
+        trim_bench.loop_deck("h", "n", (8, 8, 8, 8), [33e-6] * 4)

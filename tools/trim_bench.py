@@ -12,7 +12,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools import phases, power, stage, trim_sequence, waves
+from tools import loopgain, phases, power, stage, trim_sequence, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 INDUCTOR = 33e-6
@@ -52,6 +52,9 @@ CROSSED = ((1.08, 85.0), (1.32, -20.0))
 # with all four 3% low, the two ends that the bank must reach
 INDUCTOR_ENDS = {"ss": ("freq_inductors_high_mhz", 1 + TOLERANCE), "ff": ("freq_inductors_low_mhz", 1 - TOLERANCE)}
 
+
+# the loopgain bench's opened ring, run again at the codes that a part lands on
+LOOPGAIN_DECK = ROOT / "benches" / "loopgain.sp"
 
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
@@ -253,6 +256,51 @@ def on_board(params, values):
     return moved
 
 
+def loop_deck(header_path, netlist_path, codes, values):
+    """The loopgain bench's deck with these codes and board inductors, on this
+    run's header and netlist."""
+    text = LOOPGAIN_DECK.read_text()
+    edits = (
+        (r"^\.include \$ROOT/cells/hyaquad_core\.spice[ \t]*$",
+         lambda m: f".include {header_path}\n.include {netlist_path}", 1),
+        (r"^(xdut en det_en)(?: (?:hi|lo)){16}[ \t]*$", lambda m: f"{m.group(1)} {bits(codes)}", 1),
+        (r"^(xboard(\d) \S+ \S+ \S+ hyaquad_board)[ \t]*$",
+         lambda m: f"{m.group(1)} lind={values[int(m.group(2))]:.6e}", 4),
+    )
+    for pattern, replace, count in edits:
+        text, found = re.subn(pattern, replace, text, flags=re.M)
+        if found != count:
+            raise BenchError(f"{LOOPGAIN_DECK.name}: {found} lines match {pattern!r}, expected {count}")
+    return text.replace("$ROOT", str(ROOT))
+
+
+def loop_gains(folder, header_text, netlist, codes, values, pairings, prefix):
+    """Quadrature and in-phase stage gains of the opened ring at the codes, at
+    each (vdd, temp) pairing."""
+    gains = {}
+    for vdd, temp in pairings:
+        name = f"{prefix}_{vdd:g}v_{temp:g}c".replace("-", "m").replace(".", "p")
+        run = folder / name
+        run.mkdir(exist_ok=True)
+        header = run / "header.spice"
+        header.write_text(conditions(header_text, temp, vdd))
+        status, log, report = ngspice(run, "loopgain", loop_deck(header, netlist, codes, values))
+        if status != 0 or re.search(r"^\s*Error", report, flags=re.M | re.I):
+            raise BenchError(f"ngspice failed in {name}; see {log}")
+        found = {}
+        for data_name, mode in (("loopgain_rotating.dat", "quad"), ("loopgain_even.dat", "inphase")):
+            data = waves.load(run / data_name, ["stage_re", "stage_im"], scale="frequency")
+            found.update(loopgain.mode_gains(data["frequency"], data["stage_re"] + 1j * data["stage_im"], (mode,)))
+        gains[(vdd, temp)] = found
+    return gains
+
+
+def gain_notes(label, gains):
+    return [f"{label} at {vdd:g} V and {temp:g} C: quad_gain {value['quad_gain']:.4g}, "
+            f"inphase_gain {value['inphase_gain']:.4g} at {value['inphase_freq_mhz']:.4g} MHz"
+            for (vdd, temp), value in gains.items()]
+
+
 def hold_at_extremes(spacing_err_deg, every=False):
     return every or spacing_err_deg > HOLD_ABOVE_DEG
 
@@ -365,6 +413,11 @@ def run(environment, extremes=False):
         for (vdd, temp), value in crossed.items():
             notes.append(f"held at {vdd:g} V and {temp:g} C: freq_mhz {value['freq_mhz']:.5g}")
         figures["freq_cross_mhz"] = [value["freq_mhz"] for value in crossed.values()]
+        # the opened ring at the landed codes, at the corner and the crossed pairings
+        pairings = ((corner_vdd, corner_temp),) + CROSSED
+        gains = loop_gains(folder, header_text, netlist, sequence.codes, values, pairings, "loop")
+        notes += gain_notes("landed codes", gains)
+        figures["inphase_landed_gain"] = [value["inphase_gain"] for value in gains.values()]
         end = INDUCTOR_ENDS.get(environment.get("SIGNOFF_PROCESS"))
         if end:
             name, scale = end
@@ -378,6 +431,9 @@ def run(environment, extremes=False):
             misses = [line for line in scaled_sequence.lines if line.startswith("miss:")]
             notes += [f"inductors x{scale:g}: {line}" for line in dict.fromkeys(misses)]
             figures[name] = ends_held["freq_mhz"]
+            gains = loop_gains(folder, header_text, netlist, scaled_sequence.codes, scaled, pairings, "ends_loop")
+            notes += gain_notes(f"inductors x{scale:g}", gains)
+            figures["inphase_inductors_end_gain"] = [value["inphase_gain"] for value in gains.values()]
     notes += [f"{name}: stopped with timestep too small, run again with the step under {STEP_LIMIT}s"
               for name in RETRIED]
     figures["spread_deg"] = phases.spacing_error(before)
