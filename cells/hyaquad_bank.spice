@@ -2,11 +2,11 @@
 .subckt hyaquad_bank ph b0 b1 b2 b3 vdd vss
 
 * fixed tuning cap
-* 0.32 pF, with the drawn wiring (about 0.55 pF a phase) and 33 uH, puts the
-* ring at code 1000 near 7.0 MHz at tt (ring bench, extracted), so that the
-* codes that ss and ff need sit about equally far beyond the two ends of
-* the bank (trim bench: -1 at ss, 14 at ff)
-xfix ph vss cap_cmim w=14.6u l=14.6u
+* 0.15 pF, with the drawn wiring (about 0.55 pF a phase) and 33 uH, puts the
+* ring at code 1000 near 7.0 MHz at tt (ring bench, extracted). The trim
+* then lands the ss process on 0010 and the ff process on 1100, and the
+* inductors' 3% takes them to 0000 and 1111 (trim bench)
+xfix ph vss cap_cmim w=10u l=10u
 
 * binary weights from repeated 150 fF units
 * drawn as a 4 x 4 common-centroid array with one dummy, in a ring of dummies

@@ -11,21 +11,28 @@ xmp drv gp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u p
 * nmos gate coupling
 * 1.9 pF against 0.2 pF at the gate passes 90% of the phase swing
 xccn in xn cap_cmim w=36u l=36u
-* 40 kOhm with 0.2 pF at the gate: pole near 20 MHz, which keeps the
-* large-signal ring within 5% of the LC resonance. rppd, whose value holds
-* over temperature: in rhigh the pole's lag moved the ring 3.6% from -20 to
+* gate lag: 37 kOhm into 0.18 pF behind 7 kOhm, beside about 40 fF of nmos
+* gate: about 14 degrees at 7 MHz, which holds the large-signal ring within
+* 5% of the LC resonance. The 7 kOhm puts a zero near 125 MHz, so the lag
+* grows more slowly above 7 MHz and the in-phase point crosses higher,
+* where the tank passes less: 0.89 where a plain 40 kOhm pole gave 1.09
+* (ss, 1.08 V, 85 C, code 0000, inductors 3% high; loopgain deck,
+* extracted core), for 1 to 3% less quadrature gain. rppd, whose value
+* holds over temperature: in rhigh the lag moved the ring 3.6% from -20 to
 * 85 C
-xrpn xn gn vss rppd w=0.5u l=78u
-* adds to about 40 fF of nmos gate
-xcgn gn vss cap_cmim w=10.3u l=10.3u
+xrpn xn gn vss rppd w=0.5u l=71.1u
+xrzn gn zn vss rppd w=0.5u l=13.5u
+xcgn zn vss cap_cmim w=10.95u l=10.95u
 * 250 kOhm to the bias line: high-pass corner near 300 kHz
 xrbn vbn gn vss rhigh w=0.5u l=84.6u
 
 * pmos gate coupling
 xccp in xp cap_cmim w=36u l=36u
-xrpp xp gp vss rppd w=0.5u l=78u
-* adds to about 120 fF of pmos gate
-xcgp gp vdd cap_cmim w=7.3u l=7.3u
+* the same network beside about 120 fF of pmos gate: 32 kOhm into 0.2 pF
+* behind 7 kOhm, about 17 degrees at 7 MHz
+xrpp xp gp vss rppd w=0.5u l=61.5u
+xrzp gp zp vss rppd w=0.5u l=13.5u
+xcgp zp vdd cap_cmim w=11.55u l=11.55u
 xrbp vbp gp vss rhigh w=0.5u l=84.6u
 
 * fast settle: for about 1 us after en rises the gates sit on the bias

@@ -388,7 +388,7 @@ def stage_rows(k):
         + [drv + "xmp", drv + "xholdb_p", drv + "xoff_p1", drv + "xoff_p2", drv + "xholdn", drv + "xpullp",
            drv + "xfastp", clamp + "xmp"]
         + [name for name in KICK.get(k, []) if "pmos" in DEVICES[name][0]],
-        [(drv + "xrpn", 3), (drv + "xrbn", 3), (drv + "xrpp", 3), (drv + "xrbp", 3),
+        [(drv + "xrpn", 3), drv + "xrzn", (drv + "xrbn", 3), (drv + "xrpp", 3), drv + "xrzp", (drv + "xrbp", 3),
          (clamp + "xrbn", 5), (clamp + "xrbp", 5), drv + "xcgn", drv + "xcgp", bank + "xfix"],
         [drv + "xccn", drv + "xccp"],
         [clamp + "xccn", clamp + "xccp"],
