@@ -29,13 +29,14 @@ two on the present sources.
        vbn or vbp from hyaquad_bias (rhigh reference, 1/10 replicas).
      - trim bench eff_pct at every corner; ring bench idle_ua; loss split
        (make losses)
-     - The rest current is set by a constant-gm reference on rppd: the
-       stage-1 pmos reads 76.8 / 46.7 / 117.4 uA at a full-rail Vsd (bias
-       bench on the extracted core, tt / slow_cold / fast_hot). Idle
-       current with en low is 0.24 uA at tt and 5.9 uA at fast_hot (ring,
+     - The rest current is set by a constant-gm reference on rppd through
+       replica loops: the stage-1 pmos reads 88.1 / 78.1 / 99.8 uA at a
+       full-rail Vsd (bias bench on the extracted core, tt / slow_cold /
+       fast_hot). Idle
+       current with en low is 0.05 uA at tt and 1.8 uA at fast_hot (ring,
        extracted, leakage). The drivers lost 151 uW at tt and 188 uW at
        fast_hot in the loss split below (schematic, before the drawn core).
-       Efficiency after trim is 46.5% (tt), 51.2% (slow_cold), 42.3%
+       Efficiency after trim is 46.0% (tt), 50.4% (slow_cold), 42.7%
        (fast_hot) (trim, CI run, extracted). Open, in signoff/pending.
    * - 2
      - Two-phase mode: the coupling high-pass gives a stage gain of 3 to 4 at
@@ -1043,6 +1044,18 @@ where the drain load is resistive. With the 20 MHz gate pole the in-phase mode
 sits near 20 MHz, where the load is inductive, and the cap raised it. Without
 the pole the quadrature point moves to 11.6 MHz and its gain falls.
 
+Both rows are met at the corners since each bias line became a replica loop
+(doc/design.md, "Bias") and each gate's lag network gained a zero
+(doc/design.md, "Stage gate"). The rest current now falls from 1.08 to
+1.32 V and leans toward the fast process, which narrows the quadrature gain's
+spread to 1.17 times (2.19 / 2.41 / 2.06 at code 1000), and the zero moves
+the in-phase point up to 20 to 22 MHz, where the tank passes less: 0.76 /
+0.76 / 0.80 at code 1000 (loopgain, CI run, extracted) and at most 0.89 at
+the codes that the trim lands on, inductor ends included (trim, CI run).
+The loops were built for the held frequency
+(doc/failures/frequency-supply-temperature.md), the zero for the landed
+codes (doc/failures/inphase-landed-codes.md).
+
 
 Review of the first cut
 -----------------------
@@ -1085,21 +1098,24 @@ Findings from reading the landed first cut, with the test that covers each.
      - high
      - Constant-gm reference; cross-coupling at the drains.
      - loopgain at every corner
-     - Constant-gm built (spread of the quadrature gain 1.41 times);
-       cross-coupling tried and left out. loop_gain 1.69 at slow_cold,
-       inphase_mode 1.12 at fast_hot. Open.
+     - Constant-gm built; cross-coupling tried and left out. The bias lines
+       are replica loops whose rest current falls with vdd and tilts toward
+       the fast process, and each gate's lag network has a zero: quadrature
+       gain 2.19 / 2.41 / 2.06, in-phase gain 0.76 / 0.76 / 0.80 at code
+       1000 (loopgain, CI run, extracted), in-phase at most 0.89 at the
+       landed codes (trim). Met at the corners, not at every crossing
+       ("Crossings").
    * - R4
      - The frequency at code 1000 spreads 7% over process; fast_hot asks for
        codes 16 and 17 (first cut).
      - high
      - A ring that follows the LC resonance.
      - ring freq_mhz at each process; trim missed at every corner
-     - 6.64 / 6.98 / 7.10 MHz at code 1000 (ring, CI run, extracted),
-       against LC resonances of 7.60 / 7.63 / 7.67 MHz (loopgain, same run),
-       slow_cold / tt / fast_hot. The ratio still moves with the drive,
-       because the drain is two-level. With the fixed cap that centres the
-       misses, the trim asks for code -1 at slow_cold and 14 at fast_hot
-       (trim, CI run, extracted). Open, in signoff/pending (trim-range).
+     - 6.75 / 6.98 / 7.00 MHz at code 1000 (ring, CI run, extracted),
+       slow_cold / tt / fast_hot; 6.79 to 7.14 MHz over the processes at
+       27 C and 1.2 V (ring, extracted, outside CI). The trim lands ss on 0010 and ff on 1100, and with
+       all four inductors 3% off on 0000 and 1111, each held within 2%
+       (trim, CI run, extracted). Met.
    * - R5
      - The bank drawn from scaled squares (10, 14.1, 20 and 28.3 um): the
        perimeter ratios break the binary weights, and no common centroid can
@@ -1231,8 +1247,8 @@ shows it.
 Review of the three-level trial and the drawn core
 --------------------------------------------------
 
-Rows R11 to R23 of the plan's review, with the test or run of each and what
-it shows now. The pair drive is in the IP as a block with its own bench and
+Rows R11 to R23 of the plan's review and R24 and R25 of the drawn core's,
+with the test or run of each and what it shows now. The pair drive is in the IP as a block with its own bench and
 rows; it is not yet wired into the signed-off core, so the rows that need the
 ring with the drive stand on the patched copy outside CI or are not yet run,
 and signoff/pending says so.
@@ -1289,10 +1305,11 @@ and signoff/pending says so.
      - Core area.
      - Coupling caps sized for a path that only starts the ring.
      - area of the analog configuration
-     - 152,476 um2 for the signed-off core (two-level); the patched core
-       draws to 216,677 um2 with the two blocks (signoff run of
-       hyaquad_core on the patched copy, DRC and LVS pass). Not yet
-       resized (pending core-area).
+     - 164,659 um2 for the signed-off core (two-level). The patched core
+       draws to 288,870 um2 with the two blocks, but on the present sources
+       its layout fails DRC and LVS (signoff run of hyaquad_core on the
+       patched copy, outside CI; not mended). Not yet resized (pending
+       core-area).
    * - R17
      - Held codes under mismatch not in CI.
      - Worst three samples held at both ends in CI.
@@ -1349,38 +1366,56 @@ and signoff/pending says so.
      - power-up with en high, every corner
      - Fails on the present core at slow_cold, so en must rise after the
        supply (datasheet, Pins). Not yet run with the three-level drive.
+   * - R24
+     - Codes held at the crossed supply and temperature ends, inductors 3% off.
+     - Gate lag network on rppd; bias lines as replica loops.
+     - trim: frequency_crossed, _inductors_high, _low
+     - 6.913 to 7.087 MHz (CI run, extracted). Met.
+   * - R25
+     - In-phase gain above 1 at the landed codes (ss, code 0000, inductors
+       3% high: 1.093 at 1.08 V, 85 C).
+     - Lag network with a zero at each gate.
+     - trim: inphase_landed, inphase_inductors_ends
+     - At most 0.89 (CI run, extracted). Met.
 
 Cost of a CI run
 ----------------
 
-The clean-clone run of 301e5f3 took 13,679 s of CPU against the 12,000 s
-that a 2-core machine allows. Most of it went to the detector, which costs
-about 13 s of CPU per simulated microsecond on its own (mismatch sample 9
-at tt, 9,375 accepted and 2,376 rejected time points in 2.4 us, 93% of it
-in device evaluation), and to the trim bench's characterisation runs, where
-the same detector rides on the ring (206 s against 84 s for the verify run
-without it, sample 1 at tt). Three changes buy the time back without dropping
-a sample, a corner or a row:
+The clean-clone run of 1c09970 (``.ci/run``, empty HOME) took 1810 s on 8
+cores and 11,943 s of CPU (user 11,895 and system 48, from ``times``),
+against the 12,000 s that a 2-core machine allows; one small signoff run of
+a patched copy shared the machine for part of it. The trim bench at tt, the
+nominal part and its 20 mismatch samples, takes about half of it: 5,803 s of
+CPU in a separate ``signoff sim signoff/hyaquad.toml trim --corner tt``.
+Most of the rest goes to the detector bench, which costs about 13 s of CPU
+per simulated microsecond on its own, and to the trim's characterisation
+runs, where the same detector rides on the ring. What keeps the run within
+the budget without dropping a sample, a corner or a row:
 
 * The detector bench is one run of 9.2 us instead of two of 6.4 us. ph1
   moves 10 degrees later at 5.44 us, which still leaves the 4 us settling
   bound ahead of the final window, and tools/detector.py splits the run
   there. The readings after the shift must pass the same settling test as
-  the first ones, or the bench fails: at slow_cold the last one-period mean
-  outside 0.1 degree comes 2.34 us after the shift, against 2.60 us to the
-  final window (sample-free run, 0.5 ns steps). The maximum step went from
-  0.5 to 2 ns: the offsets of sample 9 at tt moved by 0.005 degree at most
-  and the settling time by 0.3 ns. Loosening the step control instead
-  moved the offsets too much (trtol 20: 0.013 degree; trtol 50: 0.055;
-  chgtol 1e-13: 0.13), so it was not used.
-* The trim bench raises en at 0.3 us instead of 1 us and reads every figure
-  from the last 10 cycles instead of 20. Its verify and held runs end at
-  7.3 us, so that their window starts 5.6 us after en, 1.4 us later than
-  before. Its characterisation ends at 6.3 us: truncating the 8 us runs of
-  the tt corner and 20 samples so, the detector spacings moved 0.009 degree
-  at most, the frequency 0.006% and the stage delays 0.15%.
-* ring_two_phase runs 8 us instead of 12. At slow_cold every 20-cycle
-  window that ends after 3.5 us is already in the correct order.
+  the first ones, or the bench fails. The maximum step is 2 ns; loosening
+  the step control instead moved the offsets too much (trtol 20: 0.013
+  degree; trtol 50: 0.055; chgtol 1e-13: 0.13), so it was not used.
+* The trim bench raises en at 0.1 us and reads every figure from the last
+  10 cycles. Its verify and held runs end at 7.1 us and its
+  characterisation at 6.1 us. When the runs were first cut from 8 us to
+  6.3 us (en then at 0.3 us, first drawn core), the detector spacings of
+  the tt corner and 20 samples moved 0.009 degree at most, the frequency
+  0.006% and the stage delays 0.15%; moving en and the ends 0.2 us earlier
+  keeps the same time after en.
+* tools/lump.py joins the segments of a resistor drawn in series, which
+  takes the reduced netlist from 587 devices to 281.
+* ring_two_phase runs 5 us. At every corner each 20-cycle window that ends
+  after 3.5 us is already in the correct order (ring_two_phase on the core
+  with the replica-loop bias, extracted, outside CI).
+
+The loopgain deck at the landed codes adds 15 AC runs of a few seconds
+each. A transient whose step collapses ("timestep too small") is run once
+more with its step held under 1 ns, and the trim bench notes it; in this CI
+run none was.
 
 How settled the judged cycles are was checked on the spacing of 5-cycle
 windows every 0.5 us. At tt (verify runs, the corner and 20 samples) the
@@ -1395,11 +1430,13 @@ Crossings
 ---------
 
 The shortest benches were run once outside CI at the crossings of the
-specification's ranges (``make crossings``, study/crossings.toml), on the
-schematic, before the drawn core and with the earlier bias bench (whose stage
-gm the table quotes); they were not rerun since. The trim with all four inductors 3% high at ss and 3% low at ff was
-not run, because the nominal inductors already need codes outside the bank at
-fast_hot; 3% moves the frequency by 1.5%, about 3.4 more codes.
+specification's ranges that pit the passives against the transistors
+(``make crossings``, study/crossings.toml, extracted core, detector on the
+schematic). The crossings of supply and temperature alone are rows in CI: the
+trim bench holds the landed codes of each process at 1.08 V, 85 C and at
+1.32 V, -20 C (frequency_crossed), and trims the ss process with all four
+inductors 3% high and the ff process with all four 3% low
+(frequency_inductors_high and _low).
 
 .. list-table::
    :header-rows: 1
@@ -1407,48 +1444,60 @@ fast_hot; 3% moves the frequency by 1.5%, about 3.4 more codes.
    * - crossing
      - quad_gain
      - inphase_gain
-     - stage gm (mS)
+     - bias start-up (us)
      - ring order
      - startup (us)
      - freq at 1000 (MHz)
      - efficiency
    * - ss, -20 C, 1.08 V, res and cap bcs
-     - 1.74
-     - 0.85
-     - 1.68
+     - 2.66
+     - 1.003
+     - 0.82
      - 1
-     - 0.87
-     - 7.39
-     - 47.9%
+     - 1.02
+     - 7.16
+     - 47.8%
    * - ff, 85 C, 1.08 V, bcs
-     - 2.06
-     - 0.97
-     - 2.07
+     - 2.35
+     - 0.88
+     - 0.86
      - 1
-     - 0.66
-     - 7.50
-     - 44.0%
+     - 0.86
+     - 7.20
+     - 42.6%
    * - ff, 85 C, 1.32 V, res and cap wcs
-     - 2.26
-     - 0.90
-     - 2.05
+     - 1.84
+     - 0.58
+     - 1.47
      - 1
-     - 1.30
-     - 6.59
-     - 45.8%
+     - 1.71
+     - 6.50
+     - 44.6%
    * - ss, -20 C, 1.32 V, wcs
-     - 2.04
-     - 0.74
-     - 1.75
+     - 2.08
+     - 0.66
+     - 1.90
      - 1
-     - 1.68
-     - 6.57
-     - 49.2%
+     - 2.00
+     - 6.73
+     - 48.5%
 
-The ring works at every crossing. The loop-gain rows miss at the first
-crossing (1.74) as at slow_cold, and the frequency at code 1000 spreads from
-6.57 to 7.50 MHz across the crossings, since the capacitor corners add to the
-process spread.
+The ring starts and runs in order at every crossing. Three figures miss
+there. The in-phase gain at code 1000 reaches 1.003 at ss, -20 C, 1.08 V with
+bcs passives, where the bias lines rest the stages highest and the bcs tilt
+resistors lift them further (a part there would land on a code above 1000,
+with more bank capacitance; that was not run); the quadrature gain falls to 1.84 at ff,
+85 C, 1.32 V with wcs passives, where they rest lowest; and at 1.32 V the
+lines take 1.47 and 1.90 us to settle, against the 1 us that bias_startup
+holds at the corners. All three follow from the supply slope of the rest
+current that holds the frequency, and they stand in signoff/pending
+(crossings). At the landed codes, the quadrature gain also falls under 2 at
+1.32 V, -20 C: 1.93 for the tt part and 1.81 for the ff part (trim bench
+notes, CI run), against 2.19 and 2.02 at their corners. The detector holds
+no part of the core and its bench was not rerun: in the earlier run it
+stopped with "timestep too small" in one of its 20 mismatch samples at ss,
+-20 C, 1.32 V (sample 8), and its offsets sigma was 0.33 degree at most at
+the other crossings.
 
 Schematic against extracted
 ---------------------------
@@ -1457,10 +1506,10 @@ Every difference of more than 1% between the schematic and the extracted core
 on the present sources, with its cause. Extracted figures come from the CI run
 (signoff run signoff/hyaquad.toml on the reduced extraction, and
 signoff/hyaquad_core.toml for the bank); schematic figures from ``signoff sim
-signoff/hyaquad.toml ... --schematic`` on the same sources, outside CI. The
-trimmed rows are not compared here: the fixed tuning cap is now sized for the
-drawn wiring, so the schematic rings 3.5 to 4.2% fast and its bank is clipped
-at 1111 at tt and fast_hot.
+signoff/hyaquad.toml ring ring_two_phase ring_shutdown loopgain bias
+--schematic`` on the same sources, outside CI. The trimmed rows are not
+compared here: the fixed tuning cap is sized for the drawn wiring, so the
+schematic rings 3.6 to 4.3% fast and its bank would clip at 1111.
 
 .. list-table::
    :header-rows: 1
@@ -1471,64 +1520,61 @@ at 1111 at tt and fast_hot.
      - extracted, tt / slow_cold / fast_hot
      - cause
    * - ring frequency at code 1000 (ring)
-     - 7.249 / 6.919 / 7.348 MHz
-     - 6.983 / 6.643 / 7.101 MHz (-3.7 / -4.0 / -3.4%)
-     - Two parts. The drawn wiring adds 0.53 to 0.56 pF to each phase (ph0
-       534 fF, ph1 to ph3 about 555 fF): about 0.26 pF to vss from the
-       phase's shielded track in the shared channel and its spine, 52 fF to
-       vdd (19 fF on ph0, whose track is the lowest), 20 to 30 fF to each of
-       the bank's bottom-plate nets, 24 fF to the clamp gate and 19 fF to the
-       neighbouring phase. The node at the quadrature point grows from 12.43
-       to 13.17 pF at tt and the LC resonance falls 2.9%, from 7.858 to
-       7.634 MHz (loopgain). The rest is the stage: the gate nodes carry 44
-       to 45 fF (gn) and 57 to 58 fF (gp) of wiring on about 0.2 pF each, which lowers the
-       20 MHz gate pole and adds lag, and the ring falls from 0.923 to 0.915
-       of the LC resonance.
+     - 7.263 / 7.048 / 7.266 MHz
+     - 6.984 / 6.745 / 7.004 MHz (-3.8 / -4.3 / -3.6%)
+     - Two parts. The drawn wiring adds 0.54 to 0.56 pF to each phase (ph0
+       537 fF, ph1 to ph3 555 to 558 fF): mostly to vss from the phase's
+       shielded track in the shared channel and its spine, and the rest to
+       vdd, the bank's bottom-plate nets, the clamp gate and the neighbouring
+       phase. The node at the quadrature point grows from 12.37 to 13.12 pF
+       at tt and the LC resonance falls 2.9%, from 7.879 to 7.648 MHz
+       (loopgain). The rest is the stage: the gate nodes carry about 40 fF
+       (gn) and 53 fF (gp) of wiring, which adds lag, and the ring falls
+       from 0.922 to 0.913 of the LC resonance.
    * - quadrature gain and its frequency (loopgain)
-     - 2.08 at 7.99 MHz / 1.74 at 6.86 / 2.47 at 9.23
-     - 2.02 at 7.30 MHz / 1.70 at 6.22 / 2.39 at 8.51 (-2.9 / -2.4 / -3.2%)
-     - The same gate wiring: the lower gate pole puts the 90-degree point
-       lower, where the tank's impedance is smaller, and the 23 fF of gn to
-       vss takes a part of the coupled swing.
+     - 2.25 at 7.90 MHz / 2.47 at 7.31 / 2.11 at 8.65
+     - 2.19 at 7.27 MHz / 2.41 at 6.74 / 2.06 at 7.95 (-2.7 / -2.4 / -2.6%)
+     - The same gate wiring: the added lag puts the 90-degree point lower,
+       where the tank's impedance is smaller, and the wiring of gn to vss
+       takes a part of the coupled swing.
    * - in-phase gain (loopgain)
-     - 0.90 / 0.61 / 1.14
-     - 0.80 / 0.53 / 1.07 (-10 / -13 / -6%)
-     - The in-phase point sits near 20 MHz, on the gate pole, which the gate
-       wiring lowers. A gain, not a loss: the row moves towards its limit.
+     - 0.78 / 0.78 / 0.82
+     - 0.76 / 0.76 / 0.80 (-2.6 / -2.4 / -2.2%)
+     - The same gate wiring on the gate network; a gain, not a loss, for the
+       row.
    * - supply power at code 1000 (ring)
-     - 670 / 585 / 812 uW
-     - 707 / 618 / 845 uW (+5.6 / +5.7 / +4.0%)
+     - 677 / 586 / 816 uW
+     - 716 / 621 / 850 uW (+5.7 / +6.0 / +4.2%)
      - The tank carries 6% more capacitance at nearly the same swing, so its
        reactive current, and the loss that it drives in the inductors and
-       the drivers, rise; the bias lines are the same in both. Not split
-       further.
-   * - efficiency at code 1000 (ring)
-     - 47.0 / 49.6 / 43.4%
-     - 46.3 / 49.1 / 43.1% (-1.4 / -1.0 / -0.6% of the figure)
-     - Same cause as the supply power.
+       the drivers, rise; the bias lines are the same in both. Efficiency
+       moves less than 1% of its figure (46.4 / 49.2 / 43.5% against 46.0 /
+       49.0 / 43.3%). Not split further.
    * - start-up from en (ring)
-     - 1.10 / 1.71 / 0.78 us
-     - 1.33 / 1.87 / 0.83 us (+20 / +9 / +7%)
+     - 1.10 / 1.81 / 0.78 us
+     - 1.36 / 1.94 / 0.87 us (+24 / +7 / +12%)
      - Not split into its causes: the quadrature gain is 3% lower, and the
-       delay line that fires the preset (hold_rc) carries 30 fF of coupling to
-       fast.
+       delay line that fires the preset (hold_rc) carries wiring to fast.
    * - drain excursion at shut-down (ring_shutdown)
-     - 24 / 27 / 23 mV
-     - 145 / 141 / 24 mV
-     - The shut-down races en's falling edge against hold: en carries 0.41
-       pF of wiring (95 fF of it to trim0_0) and hold 0.34 pF (90 fF to
-       fastb). Before the pmos was held off by holdb the extracted figure was
-       714 mV at tt (doc/failures/shutdown-hold-gap.md); what is left is
-       within the 300 mV limit and was not split further.
+     - 22 / 25 / 70 mV
+     - 118 / 34 / 26 mV
+     - The shut-down races en's falling edge against hold, and both carry
+       a few hundred fF of wiring; the figure also depends on where in the
+       period en falls. Before the pmos was held off by holdb the extracted
+       figure was 714 mV at tt (doc/failures/shutdown-hold-gap.md); what is
+       left is within the 300 mV limit and was not split further.
    * - steady-state drain excursion (ring)
-     - 142 / 127 / 64 mV
-     - 149 / 144 / 71 mV (+5 / +13 / +11%)
-     - 72 to 82 fF of wiring on each drain, against the drain's own junctions.
+     - 152 / 133 / 91 mV
+     - 122 / 95 / 77 mV (-20 / -29 / -15%)
+     - Not split into its causes. Each drain carries 71 to 82 fF of wiring
+       against the drain's own junctions, which slows its edges.
    * - bias start-up (bias)
-     - 0.67 / 0.93 / 0.64 us
-     - 0.74 / 0.97 / 0.73 us (+11 / +4 / +12%)
-     - vbn and vbp carry 356 and 415 fF of wiring on top of their four gates,
-       and the kick node 41 fF (24 fF to vbp).
+     - 0.81 / 0.71 / 0.88 us
+     - 0.88 / 0.87 / 0.77 us (+9 / +23 / -12%)
+     - vbn and vbp carry a few hundred fF of wiring on top of their four
+       gates, and the kick node about 40 fF; the fast settle's edges, which
+       end the bench's window, move with the delay line's wiring. Not split
+       further.
    * - bank bit weights (bank)
      - +0.2 / +0.4 / +0.6% (bits 1, 2, 3, tt)
      - +4.1 / +3.4 / +4.3% (tt)
@@ -1555,35 +1601,36 @@ extracted core, tt / slow_cold / fast_hot).
      - transistor ring
      - note
    * - frequency
-     - 6.9945 / 6.6645 / 7.1114 MHz
-     - 6.9833 / 6.6432 / 7.1009 MHz
-     - freq_err_pct 0.16 / 0.32 / 0.15 against 1
+     - 6.9962 / 6.7687 / 7.0219 MHz
+     - 6.9851 / 6.7631 / 7.0037 MHz
+     - freq_err_pct 0.16 / 0.08 / 0.26 against 1
    * - efficiency
-     - 47.1 / 50.2 / 44.7%
-     - 46.3 / 49.1 / 43.1%
+     - 47.3 / 50.5 / 45.0%
+     - 46.0 / 49.0 / 43.3%
      - the clamps' share returned to the rails is estimated from their levels
    * - supply power
-     - 700 / 618 / 819 uW
-     - 707 / 618 / 845 uW
+     - 698 / 609 / 822 uW
+     - 716 / 621 / 850 uW
      -
    * - highest level of a phase
-     - 118.6 / 123.3 / 114.6% of vdd
-     - 118.7 / 123.3 / 114.7%
+     - 118.6 / 123.5 / 114.6% of vdd
+     - 118.7 / 123.4 / 114.7%
      -
    * - lowest level of a phase
-     - -20.9 / -25.6 / -18.6% of vdd
-     - -20.8 / -25.3 / -18.6%
+     - -21.1 / -25.9 / -18.6% of vdd
+     - -21.0 / -25.5 / -18.6%
      -
    * - start-up from en
-     - 1.30 / 1.95 / 0.83 us
-     - 1.33 / 1.87 / 0.83 us
+     - 1.34 / 2.00 / 0.86 us
+     - 1.36 / 1.94 / 0.87 us
      - the model takes the preset's delay from the opened ring and grows
        with the tank's 2C/G
 
 Two things are known to be short in the model. Opened at ph1, the stages
-read a driver delay of 3.30 to 3.36 ns at tt against 3.36 to 3.42 ns in the
-closed ring (fundamentals of a ring bench run at tt, extracted), which is
-most of the model's 0.16% at tt. On the
+read a driver delay about 0.06 ns shorter than in the closed ring (3.30 to
+3.36 ns against 3.36 to 3.42 ns at tt, fundamentals of a ring bench run on
+an earlier drawn core with the plain gate pole, extracted; not rerun on the
+present one), which would be most of the model's 0.16% at tt. On the
 mismatch samples the model's step of one LSB on its own spacing is about 25%
 larger than the transistors' (sample 2 at tt: +1.07 against +0.86 degree
 for two LSB on bank 2), because the bank steps come from a small-signal AC

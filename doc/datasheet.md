@@ -34,20 +34,24 @@ Trimmed figures use codes trimmed at 27 C and 1.2 V for the corner's process and
 
 | figure | specification | tt | slow_cold | fast_hot | source |
 |---|---|---|---|---|---|
-| efficiency, trimmed | at least 60% (stretch 70% at tt) | 46.3% | 51.2% | 42.4% | trim bench, extracted, missed |
-| frequency, trimmed | 7 MHz within 2% | 6.983 MHz | 6.916 MHz | 6.962 MHz | trim bench, extracted |
-| worst adjacent spacing error, trimmed | at most 2 deg | 0.28 | 0.64 | 0.18 | trim bench, extracted |
-| worst spacing error over 20 mismatch samples, trimmed | at most 2 deg | 1.54 | | | trim bench, extracted |
-| worst spacing error over 20 samples before trim | reported | 2.94 | | | trim bench, extracted |
-| highest level of each phase | 95 to 105% of vdd | 118.7% | 122.4% | 115.0% | trim bench, extracted, missed |
-| lowest level of each phase | -5 to 5% of vdd | -20.8% | -24.4% | -18.9% | trim bench, extracted, missed |
-| start-up from en | at most 10 us | 1.33 us | 1.87 us | 0.84 us | trim bench, extracted |
-| DC power | at most 630 uW at tt | 707 uW | 585 uW | 865 uW | trim bench, extracted, missed at tt |
-| quadrature loop gain | at least 2 | 2.02 | 1.70 | 2.39 | loopgain bench, extracted, missed at slow_cold |
-| in-phase loop gain | at most 1 | 0.80 | 0.53 | 1.07 | loopgain bench, extracted, missed at fast_hot |
-| detector offset sigma, 20 samples | at most 0.5 deg | 0.072 to 0.089 | | | detector bench, schematic |
-| detector settling | at most 4 us | 2.78 us | 3.28 us | 2.29 us | detector bench, schematic |
-| model frequency against the transistors | within 1% | 0.16% | 0.32% | 0.15% | model bench, extracted |
+| efficiency, trimmed | at least 60% (stretch 70% at tt) | 46.0% | 50.4% | 42.7% | trim bench, extracted, missed |
+| frequency, trimmed | 7 MHz within 2% | 6.985 MHz | 6.963 MHz | 6.895 MHz | trim bench, extracted |
+| frequency, trimmed codes held at 1.08 V, 85 C / 1.32 V, -20 C | 7 MHz within 2% | 7.042 / 6.921 MHz | 7.059 / 6.942 MHz | 7.087 / 6.946 MHz | trim bench, extracted |
+| frequency, trimmed with all four inductors 3% high (ss) or low (ff) | 7 MHz within 2% | | 6.950 MHz | 6.913 MHz | trim bench, extracted |
+| worst adjacent spacing error, trimmed | at most 2 deg | 0.26 | 0.35 | 0.21 | trim bench, extracted |
+| worst spacing error over 20 mismatch samples, trimmed | at most 2 deg | 1.75 | | | trim bench, extracted |
+| worst spacing error over 20 samples before trim | reported | 2.40 | | | trim bench, extracted |
+| highest level of each phase | 95 to 105% of vdd | 118.7% | 122.8% | 114.9% | trim bench, extracted, missed |
+| lowest level of each phase | -5 to 5% of vdd | -21.0% | -24.8% | -18.9% | trim bench, extracted, missed |
+| start-up from en | at most 10 us | 1.36 us | 3.57 us | 0.87 us | trim bench, extracted |
+| DC power | at most 630 uW at tt | 716 uW | 596 uW | 866 uW | trim bench, extracted, missed at tt |
+| quadrature loop gain, code 1000 | at least 2 | 2.19 | 2.41 | 2.06 | loopgain bench, extracted |
+| in-phase loop gain, code 1000 | at most 1 | 0.76 | 0.76 | 0.80 | loopgain bench, extracted |
+| in-phase loop gain, landed codes, at the corner and at 1.08 V, 85 C and 1.32 V, -20 C | at most 1 | 0.68 to 0.84 | 0.70 to 0.86 | 0.71 to 0.85 | trim bench (loopgain deck), extracted |
+| in-phase loop gain, landed codes with all four inductors 3% high (ss) or low (ff), same conditions | at most 1 | | 0.73 to 0.89 | 0.69 to 0.83 | trim bench (loopgain deck), extracted |
+| detector offset sigma, 20 samples | at most 0.5 deg | 0.073 to 0.097 | | | detector bench, schematic |
+| detector settling | at most 4 us | 2.77 us | 3.25 us | 2.28 us | detector bench, schematic |
+| model frequency against the transistors | within 1% | 0.16% | 0.08% | 0.26% | model bench, extracted |
 
 ## Efficiency
 
@@ -55,23 +59,25 @@ Efficiency is the power in the four 5 kOhm loads over the power from vdd, over t
 
 | vdd | frequency | efficiency | supply power |
 |---|---|---|---|
-| 1.08 V | 7.076 MHz | 46.1% | 604 uW |
-| 1.20 V | 6.983 MHz | 46.3% | 707 uW |
-| 1.32 V | 6.878 MHz | 46.7% | 819 uW |
+| 1.08 V | 7.014 MHz | 46.0% | 612 uW |
+| 1.20 V | 6.984 MHz | 46.0% | 716 uW |
+| 1.32 V | 6.923 MHz | 46.2% | 827 uW |
 
 ## Trim
 
 ### Range
 
-A higher code adds capacitance and lowers the frequency. One LSB on one bank lowers that bank's own spacing (the lag of ph[k+1] behind ph[k]) by 0.50 degree at tt (0.54 at slow_cold, 0.45 at fast_hot), raises the other three by a third of that, and lowers the frequency by 0.116% (model at code 1000, model bench parameters, extracted core). One step of all four banks together moves the frequency by about 0.48%, so the bank spans about 7% from 0000 to 1111 (model sweep: 7.253 to 6.748 MHz at tt). The inductors' 3% moves the frequency by up to 1.5% when all four move together, about three common codes, and a single inductor 3% off moves its stage's spacing by about 2 degrees, about four codes on its bank. The ring at code 1000 spreads from 6.64 MHz at slow_cold to 7.10 MHz at fast_hot. Every process trims within the bank (below), but the ss process lands on the bottom code with none to spare, so an ss part whose inductors are 3% high would need a code below 0000.
+A higher code adds capacitance and lowers the frequency. One LSB on one bank lowers that bank's own spacing (the lag of ph[k+1] behind ph[k]) by 0.50 degree at tt (0.54 at slow_cold, 0.45 at fast_hot), raises the other three by a third of that, and lowers the frequency by 0.116% (model at code 1000, model bench parameters, extracted core). One step of all four banks together moves the frequency by about 0.48%, so the bank spans 7.3% from 0000 to 1111 (model sweep: 7.284 to 6.773 MHz at tt). The inductors' 3% moves the frequency by up to 1.5% when all four move together, about three common codes, and a single inductor 3% off moves its stage's spacing by about 2 degrees, about four codes on its bank. At 27 C and 1.2 V the ring at code 1000 spreads from 6.79 MHz for the ss process to 7.14 MHz for ff (ring transients, extracted, outside CI). Every process trims within the bank, and so do the ss process with all four inductors 3% high, which lands on 0000, and the ff process with all four 3% low, which lands on 1111 (below).
 
-| process (trimmed at 27 C, 1.2 V) | ring at code 1000 | landed codes, bank 0 first | reads | frequency held at the corner |
-|---|---|---|---|---|
-| tt | 6.983 MHz | 1000 1000 1000 1000 | 1 | 6.983 MHz at 1.2 V, 27 C |
-| ss | 6.64 MHz at 1.08 V, -20 C | 0000 0000 0000 0000 | 2 | 6.916 MHz at 1.08 V, -20 C |
-| ff | 7.10 MHz at 1.32 V, 85 C | 1101 1101 1101 1101 | 2 | 6.962 MHz at 1.32 V, 85 C |
+| process (trimmed at 27 C, 1.2 V) | landed codes, bank 0 first | reads | verified at 27 C, 1.2 V | held at the corner | held at 1.08 V, 85 C | held at 1.32 V, -20 C |
+|---|---|---|---|---|---|---|
+| tt | 1000 1000 1000 1000 | 1 | 6.985 MHz | 6.985 MHz at 1.2 V, 27 C | 7.042 MHz | 6.921 MHz |
+| ss | 0010 0010 0010 0010 | 2 | 7.001 MHz | 6.963 MHz at 1.08 V, -20 C | 7.059 MHz | 6.942 MHz |
+| ff | 1100 1100 1100 1100 | 2 | 7.024 MHz | 6.895 MHz at 1.32 V, 85 C | 7.087 MHz | 6.946 MHz |
+| ss, all four inductors 3% high | 0000 0000 0000 0000 | 9 | | 6.950 MHz at 1.08 V, -20 C | | |
+| ff, all four inductors 3% low | 1111 1111 1111 1111 | 2 | | 6.913 MHz at 1.32 V, 85 C | | |
 
-Trim bench, nominal inductors, extracted core, CI run; the ring at code 1000 from the model bench's own transistor ring at the corner.
+Trim bench, extracted core, CI run; nominal inductors but for the last two rows, which trim the same die's model with the board's inductors. With the inductors 3% high the ss part asks for codes below 0000 on its way; the sequence prints each such step as a miss, does not apply it, and lands on 0000, which holds within 2%.
 
 ### Procedure
 
@@ -84,23 +90,23 @@ The tester runs this sequence on each part. On the model it is model/trim_tester
 6. Otherwise solve a step of the four codes from the sensitivities above and the errors read, apply it and go to step 2. After each step the sensitivities are refitted from the step's measured effect. A read that comes out worse sends the codes back to the best read so far with half the step. A code outside 0000 to 1111 is a miss: it is printed and not applied.
 7. After four reads without a better one, land on the best code read. The part passes when every spacing is within 2 degrees and the frequency within 2%.
 
-Each read costs one detector settling, so the test time is 10 us of start-up plus 4 us a read. Over the 20 mismatch samples at tt and the three nominal runs, the sequence took one to three reads (zero to two steps), 14 to 22 us of test time (trim bench, CI run).
+Each read costs one detector settling, so the test time is 10 us of start-up plus 4 us a read. Over the 20 mismatch samples at tt and the three nominal runs, the sequence took one to three reads (zero to two steps), 14 to 22 us of test time (trim bench, CI run); the ss part with all four inductors 3% high took nine reads, because its steps below 0000 are not applied.
 
 ### After trim
 
-Over 20 mismatch samples at tt, each with its own inductors drawn within 3%, every sample landed (missed = 0). The verifying transistor runs at 27 C and 1.2 V read 6.980 to 7.022 MHz and a worst adjacent spacing error of 0.43 to 1.54 degrees (sample 19), against 2.94 degrees at worst before trim (trim bench, extracted core, CI run). On the model the sequence lands within 0.5 degree; the rest is the model's step of one LSB, about 25% larger than the transistors', and the difference of up to 0.8 degree between the rising-edge spacings that the row measures and the detector's two-edge average. The landed codes of each sample are in doc/datasheet_tables.md.
+Over 20 mismatch samples at tt, each with its own inductors drawn within 3%, every sample landed (missed = 0). The verifying transistor runs at 27 C and 1.2 V read 6.989 to 7.033 MHz and a worst adjacent spacing error of 0.09 to 1.27 degrees (sample 10), against 2.40 degrees at worst before trim. The seven samples above 1 degree were also held at 1.08 V, -20 C and 1.32 V, 85 C, where the worst is 1.75 degrees (sample 5 at 1.32 V, 85 C) (trim bench, extracted core, CI run). On the model the sequence lands within 0.5 degree; the rest is the model's step of one LSB, about 25% larger than the transistors', and the difference of up to 0.8 degree between the rising-edge spacings that the row measures and the detector's two-edge average. The landed codes of each sample are in doc/datasheet_tables.md.
 
 ## Start-up
 
-From en rising, the bias reaches its rest current within 1 us (bias_startup: 0.74 / 0.97 / 0.73 us at tt / slow_cold / fast_hot, bias bench, extracted), the preset kicks the ring once the gates are biased, and the phases reach full amplitude in the correct order within 1.33 / 1.87 / 0.84 us (trim bench, held codes, extracted) against 10 us. A ring started in the two-phase pattern also ends in the correct order at every corner (ring_two_phase, extracted). Powered up with en already high, the ring failed to start at slow_cold (supply ramped over 5 us, extracted core, outside CI). When en falls, the drains stay within 145 / 141 / 24 mV of the rails (ring_shutdown, extracted).
+From en rising, the bias reaches its rest current within 1 us (bias_startup: 0.88 / 0.87 / 0.77 us at tt / slow_cold / fast_hot, bias bench, extracted), the preset kicks the ring once the gates are biased, and the phases reach full amplitude in the correct order within 1.36 / 3.57 / 0.87 us (trim bench, held codes, extracted) against 10 us. At slow_cold the ss part on its code 0010 first latches in the two-phase pattern (ph0 and ph2 against ph1 and ph3) while the gates are held on the bias lines, and leaves it as the coupling caps discharge; at code 1000 it starts in 1.94 us (ring bench). A ring started in the two-phase pattern ends in the correct order at every corner (ring_two_phase, extracted). Powered up with en already high, the ring failed to start at slow_cold (supply ramped over 5 us, extracted core, outside CI, before the present bias lines), so en must rise after the supply. When en falls, the drains stay within 118 / 34 / 26 mV of the rails (ring_shutdown, extracted).
 
 ## DC power
 
-The supply power after trim is 707 uW at tt (585 uW at slow_cold, 865 uW at fast_hot), against 630 uW at tt (trim bench, extracted core, CI run). The drivers and bias draw about 164 uW of it at tt and the clamps lose about 154 uW net, of 544 uW that they take from the phases (model bench at code 1000, extracted core). With en low the macro draws 0.24 uA at tt (ring bench, extracted).
+The supply power after trim is 716 uW at tt (596 uW at slow_cold, 866 uW at fast_hot), against 630 uW at tt (trim bench, extracted core, CI run). The drivers and bias draw about 162 uW of it at tt (model bench at code 1000, extracted core). With en low the macro draws 0.05 uA at tt and 1.8 uA at fast_hot (ring bench idle_ua, extracted).
 
 ## Detector
 
-The XOR average is vdd x spacing / 180 degrees, 6.67 mV a degree at 1.2 V, and the buffers' common gain of about 0.96 cancels in the spacings. Offset sigma over 20 mismatch samples at tt is 0.072, 0.088, 0.089 and 0.088 degree for det01 to det30 (detector bench, schematic), and each output settles to 0.1 degree within 2.78 / 3.28 / 2.29 us at tt / slow_cold / fast_hot into the tester's 30 pF and 1 MOhm. Off, it draws 0.025 uA at tt and 0.32 uA at fast_hot (detector bench supply_off_ua, schematic, outside CI).
+The XOR average is vdd x spacing / 180 degrees, 6.67 mV a degree at 1.2 V, and the buffers' common gain of about 0.96 cancels in the spacings. Offset sigma over 20 mismatch samples at tt is 0.084, 0.073, 0.085 and 0.097 degree for det01 to det30 (detector bench, schematic, CI run), and each output settles to 0.1 degree within 2.77 / 3.25 / 2.28 us at tt / slow_cold / fast_hot into the tester's 30 pF and 1 MOhm. Off, it draws 0.025 uA at tt and 0.32 uA at fast_hot (detector bench supply_off_ua, schematic, outside CI).
 
 ## Model
 
@@ -108,18 +114,18 @@ model/hyaquad.sv is a real-number SystemVerilog model for the chip's simulations
 
 | figure | model | transistor ring |
 |---|---|---|
-| frequency, tt / slow_cold / fast_hot | 6.9945 / 6.6645 / 7.1114 MHz | 6.9833 / 6.6432 / 7.1009 MHz |
-| freq_err_pct | 0.16 / 0.32 / 0.15% (at most 1%) | |
-| efficiency | 47.1 / 50.2 / 44.7% | 46.3 / 49.1 / 43.1% |
-| supply power | 700 / 618 / 819 uW | 707 / 618 / 845 uW |
-| highest level of a phase | 118.6 / 123.3 / 114.6% of vdd | 118.7 / 123.3 / 114.7% |
-| lowest level of a phase | -20.9 / -25.6 / -18.6% of vdd | -20.8 / -25.3 / -18.6% |
-| start-up from en | 1.30 / 1.95 / 0.83 us | 1.33 / 1.87 / 0.83 us |
+| frequency, tt / slow_cold / fast_hot | 6.9962 / 6.7687 / 7.0219 MHz | 6.9851 / 6.7631 / 7.0037 MHz |
+| freq_err_pct | 0.16 / 0.08 / 0.26% (at most 1%) | |
+| efficiency | 47.3 / 50.5 / 45.0% | 46.0 / 49.0 / 43.3% |
+| supply power | 698 / 609 / 822 uW | 716 / 621 / 850 uW |
+| highest level of a phase | 118.6 / 123.5 / 114.6% of vdd | 118.7 / 123.4 / 114.7% |
+| lowest level of a phase | -21.1 / -25.9 / -18.6% of vdd | -21.0 / -25.5 / -18.6% |
+| start-up from en | 1.34 / 2.00 / 0.86 us | 1.36 / 1.94 / 0.87 us |
 | worst step of the common code against the mean step | 0.13 / 0.12 / 0.13 LSB (at most 0.5) | |
 
 ## Area
 
-The drawn core (hyaquad_core) is 573.6 by 265.8 um, 152,476 um2 (signoff hyaquad_core.area_um2). The detector is not drawn yet.
+The drawn core (hyaquad_core) is 616.7 by 267.0 um, 164,659 um2 (signoff hyaquad_core.area_um2). The detector is not drawn yet.
 
 ## Plots
 
