@@ -12,10 +12,11 @@ xmp drv gp vdd vdd sg13_lv_pmos w=60u l=0.13u ng=12 as=12.9p ad=11.4p ps=75.2u p
 * 1.9 pF against 0.2 pF at the gate passes 90% of the phase swing
 xccn in xn cap_cmim w=36u l=36u
 * gate lag: 37 kOhm into 0.18 pF behind 7 kOhm, beside about 40 fF of nmos
-* gate: about 14 degrees at 7 MHz, which holds the large-signal ring within
-* 5% of the LC resonance. The 7 kOhm puts a zero near 125 MHz, so the lag
-* grows more slowly above 7 MHz and the in-phase point crosses higher,
-* where the tank passes less: 0.89 where a plain 40 kOhm pole gave 1.09
+* gate: about 14 degrees at 7 MHz, which holds the large-signal ring at
+* about 0.91 of the LC resonance (ring and loopgain benches, extracted, tt).
+* The 7 kOhm puts a zero near 125 MHz, so the lag grows more slowly above
+* 7 MHz and the in-phase point crosses higher, where the tank passes less:
+* 0.89 where a plain 40 kOhm pole gave 1.09
 * (ss, 1.08 V, 85 C, code 0000, inductors 3% high; loopgain deck,
 * extracted core), for 1 to 3% less quadrature gain. rppd, whose value
 * holds over temperature: in rhigh the lag moved the ring 3.6% from -20 to

@@ -230,3 +230,69 @@ def test_loop_deck_fails_on_a_changed_bench(tmp_path, monkeypatch):
     deck.write_text(original.replace("xdut en det_en lo", "xdut en det_en lo lo"))
     with pytest.raises(trim_bench.BenchError, match="expected 1"):
         trim_bench.loop_deck("h", "n", (8, 8, 8, 8), [33e-6] * 4)
+
+
+def test_condition_name():
+    assert trim_bench.condition_name("held", 1.08, -20.0) == "held_1p08v_m20c"
+    assert trim_bench.condition_name("loop", 1.32, 85.0) == "loop_1p32v_85c"
+
+
+def stage_table(path, gain, degrees_at):
+    """A stage response whose phase falls linearly in log f and passes
+    `degrees_at` (degrees, Hz) pairs; its magnitude is `gain` throughout."""
+    f = np.logspace(5, 8.5, 400)
+    target, at = degrees_at
+    phase = np.radians(target - 60.0 * np.log10(f / at))
+    h = gain * np.exp(1j * phase)
+    lines = ["frequency stage_re stage_im"] + [f"{x:.9e} {v.real:.9e} {v.imag:.9e}" for x, v in zip(f, h)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def fake_loop_ngspice(gains, decks):
+    """ngspice stand-in for the loopgain deck: each run writes a rotating
+    response that passes 90 degrees at 7 MHz and an even one that passes 0
+    degrees at 20 MHz, with the next quadrature and in-phase gains."""
+    def run(command, cwd, stdout, stderr):
+        decks.append(open(command[-1]).read())
+        quad, inphase = gains.pop(0)
+        stage_table(cwd / "loopgain_rotating.dat", quad, (90.0, 7e6))
+        stage_table(cwd / "loopgain_even.dat", inphase, (0.0, 20e6))
+        stdout.write("done\n")
+        return type("Status", (), {"returncode": 0})()
+    return run
+
+
+def test_loop_gains_known_answers_at_each_pairing(tmp_path, monkeypatch):
+    decks = []
+    # unequal gains, the larger in-phase first and then last
+    for gains, pairings in (([(2.3, 0.9), (1.9, 0.6)], ((1.08, 85.0), (1.32, -20.0))),
+                            ([(1.9, 0.6), (2.3, 0.9)], ((1.32, -20.0), (1.08, 85.0)))):
+        monkeypatch.setattr(trim_bench.subprocess, "run", fake_loop_ngspice(list(gains), decks))
+        found = trim_bench.loop_gains(tmp_path, HEADER, "cells.spice", (2, 2, 2, 2), [33e-6] * 4, pairings, "loop")
+        assert list(found) == list(pairings)
+        for (vdd, temp), (quad, inphase) in zip(pairings, gains):
+            assert found[(vdd, temp)]["quad_gain"] == pytest.approx(quad, rel=1e-6)
+            assert found[(vdd, temp)]["quad_freq_mhz"] == pytest.approx(7.0, rel=1e-3)
+            assert found[(vdd, temp)]["inphase_gain"] == pytest.approx(inphase, rel=1e-6)
+            assert found[(vdd, temp)]["inphase_freq_mhz"] == pytest.approx(20.0, rel=1e-3)
+    # each run holds its own supply and temperature, and the codes
+    header = (tmp_path / "loop_1p32v_m20c" / "header.spice").read_text()
+    assert ".temp -20\n" in header and ".param vdd=1.32\n" in header
+    assert all("xdut en det_en lo hi lo lo lo hi lo lo lo hi lo lo lo hi lo lo\n" in deck for deck in decks)
+
+
+def test_loop_gains_fail_on_an_error_or_a_missing_table(tmp_path, monkeypatch):
+    def failing(command, cwd, stdout, stderr):
+        stdout.write("Error: no such subcircuit\n")
+        return type("Status", (), {"returncode": 0})()
+    monkeypatch.setattr(trim_bench.subprocess, "run", failing)
+    with pytest.raises(trim_bench.BenchError, match="loop_1p08v_85c"):
+        trim_bench.loop_gains(tmp_path, HEADER, "n", (8, 8, 8, 8), [33e-6] * 4, ((1.08, 85.0),), "loop")
+
+    def silent(command, cwd, stdout, stderr):
+        stdout.write("done\n")
+        return type("Status", (), {"returncode": 0})()
+    monkeypatch.setattr(trim_bench.subprocess, "run", silent)
+    (tmp_path / "x").mkdir()
+    with pytest.raises(ValueError, match="no such file"):
+        trim_bench.loop_gains(tmp_path / "x", HEADER, "n", (8, 8, 8, 8), [33e-6] * 4, ((1.08, 85.0),), "loop")

@@ -168,6 +168,12 @@ def ngspice(folder, name, text):
     return status.returncode, log, log.read_text()
 
 
+def checked(name, status, log, report):
+    """Fail on a non-zero exit or an error line in ngspice's log."""
+    if status != 0 or re.search(r"^\s*Error", report, flags=re.M | re.I):
+        raise BenchError(f"ngspice failed in {name}; see {log}")
+
+
 def simulate(folder, name, text, columns, scale="time"):
     status, log, report = ngspice(folder, name, text)
     # ngspice's step can collapse to nothing on a numerical trap in a device
@@ -176,8 +182,7 @@ def simulate(folder, name, text, columns, scale="time"):
     if "Timestep too small" in report and ".tran" in text:
         RETRIED.append(name)
         status, log, report = ngspice(folder, f"{name}_limited", limited(text))
-    if status != 0 or re.search(r"^\s*Error", report, flags=re.M | re.I):
-        raise BenchError(f"ngspice failed in {name}; see {log}")
+    checked(name, status, log, report)
     return waves.load(folder / f"{name}.dat", columns, scale=scale)
 
 
@@ -256,6 +261,11 @@ def on_board(params, values):
     return moved
 
 
+def condition_name(prefix, vdd, temp):
+    """A run's name for a supply and temperature: held_1p08v_m20c."""
+    return f"{prefix}_{vdd:g}v_{temp:g}c".replace("-", "m").replace(".", "p")
+
+
 def loop_deck(header_path, netlist_path, codes, values):
     """The loopgain bench's deck with these codes and board inductors, on this
     run's header and netlist."""
@@ -279,14 +289,12 @@ def loop_gains(folder, header_text, netlist, codes, values, pairings, prefix):
     each (vdd, temp) pairing."""
     gains = {}
     for vdd, temp in pairings:
-        name = f"{prefix}_{vdd:g}v_{temp:g}c".replace("-", "m").replace(".", "p")
+        name = condition_name(prefix, vdd, temp)
         run = folder / name
         run.mkdir(exist_ok=True)
         header = run / "header.spice"
         header.write_text(conditions(header_text, temp, vdd))
-        status, log, report = ngspice(run, "loopgain", loop_deck(header, netlist, codes, values))
-        if status != 0 or re.search(r"^\s*Error", report, flags=re.M | re.I):
-            raise BenchError(f"ngspice failed in {name}; see {log}")
+        checked(name, *ngspice(run, "loopgain", loop_deck(header, netlist, codes, values)))
         found = {}
         for data_name, mode in (("loopgain_rotating.dat", "quad"), ("loopgain_even.dat", "inphase")):
             data = waves.load(run / data_name, ["stage_re", "stage_im"], scale="frequency")
@@ -309,7 +317,7 @@ def held_at(folder, header_text, netlist, codes, values, pairings, prefix="held"
     """Ring figures with the landed codes held at each (vdd, temp) pairing."""
     figures = {}
     for vdd, temp in pairings:
-        name = f"{prefix}_{vdd:g}v_{temp:g}c".replace("-", "m").replace(".", "p")
+        name = condition_name(prefix, vdd, temp)
         header = folder / f"header_{name}.spice"
         header.write_text(conditions(header_text, temp, vdd))
         text = deck(header, netlist, codes, False, values, f"{name}.dat")

@@ -2,7 +2,7 @@
 
 The loopgain bench holds code 1000 at every corner. At the slow process that is more bank capacitance than any part lands on, and less capacitance raises the in-phase gain. Run at the landed codes, the ss part (code 0010) read 1.000 at slow_cold and 1.057 at 1.08 V, 85 C, and with all four inductors 3% high (code 0000) 1.036 and 1.093, against at most 1 (trim bench at slow_cold, extracted core, before the fix). The quadrature gain there was 2.54 to 2.74, and the ring started in order in every transient.
 
-Cause: the in-phase point sits near 19 MHz, where the single gate pole of 40 kOhm into 0.2 pF (near 20 MHz) had grown its lag to about 45 degrees. That lag is what lets the in-phase mode find its zero-phase point so close to the LC resonance, where the tank (33 uH into about 13 pF) still passes about a fifth of the drain's swing. Since the bias lines became replica loops, the rest current rises as vdd falls and the pole no longer slows in the cold, so the gain near 19 MHz rose by 0.4 at slow_cold over the first drawn core.
+Cause: the in-phase point sits near 19 MHz, where the single gate pole of 40 kOhm into 0.2 pF (near 20 MHz) had grown its lag to about 45 degrees. That lag is what lets the in-phase mode find its zero-phase point so close to the LC resonance, where the tank (33 uH into about 13 pF) still passes about a fifth of the drain's swing. Since the bias lines became replica loops (more rest current as vdd falls) and the pole's resistor became rppd (no longer slower in the cold), the in-phase gain at slow_cold and code 1000 rose from 0.53 to 0.95 over the first drawn core; the two changes were not separated.
 
 Fix: each gate's resistor and cap are a lag network with a zero. The series resistor is 37 kOhm (nmos) and 32 kOhm (pmos) of rppd, and the gate cap, 0.18 pF and 0.2 pF of cap_cmim, sits behind 7 kOhm of rppd. At 7 MHz the lag is about the same as the plain pole's. Above it the lag grows more slowly and the network passes 5 to 14% less at 20 MHz, so the in-phase point moves up to 20 to 22 MHz, where the tank passes less. The fixed tuning cap went from 0.32 to 0.15 pF a phase, to win back most of a small fall in frequency; with it the ring at code 1000 runs within 0.4% of its former frequency at the three corners and at 27 C and 1.2 V for each process (ring transients, extracted).
 
