@@ -1384,7 +1384,25 @@ Cost of a CI run
 The clean-clone run of 1c09970 (``.ci/run``, empty HOME) took 1810 s on 8
 cores and 11,943 s of CPU (user 11,895 and system 48, from ``times``),
 against the 12,000 s that a 2-core machine allows; one small signoff run of
-a patched copy shared the machine for part of it. The trim bench at tt, the
+a patched copy shared the machine for part of it. The run of 9b9b9ed, whose
+simulations are the same (its changes are to the trim tool's structure and
+its tests), took 1763 s and 12,352 s of CPU on an otherwise idle machine:
+the same work varies by about 3%, and the budget is missed.
+
+By the timestamps of that run's decks and logs, the trim bench's 20
+samples took 3,090 s in characterisation, 1,485 s in verify runs and
+1,044 s in the held runs of the seven samples above 1 degree; the
+detector bench's 20 samples 2,075 s; the planted faults 1,080 s (712 s of
+it the model bench run again for bank_bits_swapped); the timing bench
+392 s. Two cuts were tried and not kept, because they moved judged
+figures:
+
+* Verify and held runs of the samples ending at 6.1 us, like the
+  characterisation (about 360 s): read on the same records cut short, the
+  worst spacing moved by up to 0.16 degree and sample 13 fell under the
+  1 degree that sends a sample to the held runs.
+* The model bench's first chain run at 4.5 us instead of 7 (about 210 s):
+  freq_err_pct at slow_cold rose from 0.08 to 0.37%. The trim bench at tt, the
 nominal part and its 20 mismatch samples, takes about half of it: 5,803 s of
 CPU in a separate ``signoff sim signoff/hyaquad.toml trim --corner tt``.
 Most of the rest goes to the detector bench, which costs about 13 s of CPU

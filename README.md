@@ -138,6 +138,6 @@ Icarus Verilog runs the model (`iverilog -g2012`). Test command (pytest, then th
 make test
 ```
 
-A whole CI run (`.ci/run` on a clean clone of 1c09970, empty HOME) took 1810 s on 8 cores and 11,943 s of CPU (user and system, from `times`), within the 12,000 s that a 2-core machine allows; about half of it is the trim bench at tt with its 20 mismatch samples (doc/design_review.rst, "Cost of a CI run"). In that run the trim's held samples (spacing above 1 degree after trim: 5, 9, 10, 13, 16, 17 and 18) gave at most 1.75 degrees, so spacing_mismatch stays met.
+A whole CI run (`.ci/run` on a clean clone of 1c09970, empty HOME) took 1810 s on 8 cores and 11,943 s of CPU (user and system, from `times`). The run of 9b9b9ed, whose simulations are the same, took 1763 s and 12,352 s of CPU, over the 12,000 s that a 2-core machine allows: the budget is not met with margin, and the cuts tried so far moved judged figures (doc/design_review.rst, "Cost of a CI run"). About half of the CPU is the trim bench at tt with its 20 mismatch samples. In that run the trim's held samples (spacing above 1 degree after trim: 5, 9, 10, 13, 16, 17 and 18) gave at most 1.75 degrees, so spacing_mismatch stays met.
 
 Other targets: `make layout` draws the core, `make lumped` draws, extracts and reduces it, `make png` rewrites `doc/hyaquad_core.png` (tools/layout_png.py), `make sim` runs the whole ring at tt and writes `doc/ring_phases.png`, `make model` runs the model bench at tt, `make datasheet` rewrites doc/datasheet_tables.md from the last `signoff run`, and `make losses` rewrites the loss split (`doc/losses.txt`). `make crossings` runs the short benches at the crossings of the supply, temperature and passive ranges, `make held` holds every mismatch sample's landed codes at both supply and temperature ends (`doc/held.txt`); it ends with make's error, because `signoff sim` at tt alone reports the rows kept to slow_cold and fast_hot (frequency_inductors_high, _low and inphase_inductors_ends) as not measured, but the file is written in full, `make study` reruns the three-level drain study on ideal switches (`doc/study.txt`, a study outside the IP), and `make trial` wires the pair drive into a copy of the sources (`study/three_level_kit/drive.patch`, which also carries the layout script that draws the two blocks beside their drains) and runs the ring bench there on the schematic (`doc/three_level_kit.txt`). `study/ratio_window_kit.py` is the ideal-element ratio-window study with the kit's figures (a study). `make losses` runs schematic blocks and was not rerun since the drawn core.
