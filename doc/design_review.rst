@@ -1402,13 +1402,14 @@ figures:
   worst spacing moved by up to 0.16 degree and sample 13 fell under the
   1 degree that sends a sample to the held runs.
 * The model bench's first chain run at 4.5 us instead of 7 (about 210 s):
-  freq_err_pct at slow_cold rose from 0.08 to 0.37%. The trim bench at tt, the
-nominal part and its 20 mismatch samples, takes about half of it: 5,803 s of
-CPU in a separate ``signoff sim signoff/hyaquad.toml trim --corner tt``.
-Most of the rest goes to the detector bench, which costs about 13 s of CPU
-per simulated microsecond on its own, and to the trim's characterisation
-runs, where the same detector rides on the ring. What keeps the run within
-the budget without dropping a sample, a corner or a row:
+  freq_err_pct at slow_cold rose from 0.08 to 0.37%.
+
+The trim bench at tt, the nominal part and its 20 mismatch samples, takes
+about half of it: 5,803 s of CPU in a separate ``signoff sim
+signoff/hyaquad.toml trim --corner tt``. The detector costs about 13 s of CPU
+per simulated microsecond on its own, in its bench and in the trim's
+characterisation runs, where it rides on the ring. What has been cut so far
+without dropping a sample, a corner or a row:
 
 * The detector bench is one run of 9.2 us instead of two of 6.4 us. ph1
   moves 10 degrees later at 5.44 us, which still leaves the 4 us settling
